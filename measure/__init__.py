@@ -1,0 +1,1 @@
+"""Birch-Lock measurements"""
