@@ -1,14 +1,14 @@
 Tuning DAC linearity and settling
 
-* Supply, with the DAC's own current read apart
+* Supply the DAC through its own ammeter
 Vsup vdd 0 {vdd}
 Vidd vdd vdd_dac 0
 
-* Reference current into the IP
+* Push 10 uA into iref
 Iref 0 iref dc 10u
 Rshunt iref 0 10meg
 
-* Code sources through standard-cell drivers
+* Drive the code through standard cells
 Vb0 b0 0 dc 0 pulse(0 0 0 0.5n 0.5n 1u 2u)
 Vb1 b1 0 dc 0 pulse(0 0 0 0.5n 0.5n 1u 2u)
 Vb2 b2 0 dc 0 pulse(0 0 0 0.5n 0.5n 1u 2u)
@@ -28,22 +28,25 @@ Xdrv7 code7 b7 vdd 0 sg13g2_buf_1
 
 Xdut iref code0 code1 code2 code3 code4 code5 code6 code7 itune vdd_dac 0 tune_dac
 
-* Ring master as the load, current read at its drain
+* Load itune with the ring master
 Vsense itune master 0
 Xmaster master master 0 0 sg13_lv_nmos w=8u l=1u
 
 .control
+* Start every operating point with gmin stepping, because Newton from zero fails once a
+* driver output is high. Tighten reltol and use Gear, since at the default 1e-3 the
+* current read in the transient is off by about 1 LSB.
 option noopiter reltol=1e-5 method=gear
+
+* Keep results in the constant plot
 set curplot = const
 let itab = vector(256)
 let vtab = vector(256)
-let weight = vector(8)
-let weight = 2 ^ weight
+let weight = 2 ^ vector(8)
 let vhigh = 0
 let ipower = 0
-let current = 0
 
-* Find the supply level for the code sources
+* Find the logic level
 op
 let const.vhigh = v(vdd)
 destroy
@@ -70,7 +73,7 @@ while code lt 256
   let code = code + 1
 end
 
-* Linearity against the end-point line
+* Measure linearity against the end-point line
 let lsb = (itab[255] - itab[0]) / 255
 let steps = itab[1,255] - itab[0,254]
 let step_min_lsb = vecmin(steps) / lsb
@@ -87,38 +90,34 @@ print itune_code255_ua
 print vtune_code255_v
 print idd_dac_ua
 
-* Supply drop at code 255 that costs one LSB
+* Find the supply margin at code 255
+* The margin is the supply drop at which the loss of itune per 10 mV has doubled from
+* its value at the corner's own supply.
 echo progress: supply margin at code 255
 let bit = 0
 while bit lt 8
   alter vb$&bit dc = $&vhigh
   let bit = bit + 1
 end
-let drop = 0
-let margin = 0
-while drop lt 0.4
-  let level = vhigh - drop
-  alter vsup dc = $&level
-  op
-  let const.current = i(vsense)
-  destroy
-  setplot const
-  if abs(current - const.itab[255]) gt const.lsb
-    break
-  end
-  let margin = drop
-  let drop = drop + 0.005
-end
-alter vsup dc = $&vhigh
-let headroom_mv = margin * 1000
+let lowest = 0.3
+dc vsup $&vhigh $&lowest -0.01
+let loss = i(vsense)[0,length(i(vsense))-2] - i(vsense)[1,length(i(vsense))-1]
+let steep = loss gt 2 * loss[0]
+let first = vecmin(vector(length(loss)) + 1e4 * (1 - steep))
+let headroom_mv = first * 10
 print headroom_mv
+destroy
+setplot const
+alter vsup dc = $&vhigh
 
-* Settle after each code step, within a quarter LSB of the swept value
+* Time the settling after each code step
+* Take the final value from the sweep, so that a slow recovery of the gate line cannot
+* pass for settled within the window.
 let start = vector(2)
-let start[0] = 127
-let start[1] = 64
 let final = vector(2)
+let start[0] = 127
 let final[0] = 128
+let start[1] = 64
 let final[1] = 192
 let case = 0
 while case lt 2
@@ -127,13 +126,13 @@ while case lt 2
   echo progress: code step $&from to $&to
   let bit = 0
   while bit lt 8
-    let before = vhigh * (floor(start[case] / weight[bit]) % 2)
-    let after = vhigh * (floor(final[case] / weight[bit]) % 2)
+    let before = vhigh * (floor(from / weight[bit]) % 2)
+    let after = vhigh * (floor(to / weight[bit]) % 2)
     alter vb$&bit pulse = [ $&before $&after 20n 0.5n 0.5n 1u 2u ]
     let bit = bit + 1
   end
   tran 0.02n 220n 0 0.05n
-  let target = const.itab[final[case]]
+  let target = const.itab[to]
   let outside = abs(i(vsense) - target) gt 0.25 * const.lsb
   let settle = (vecmax(outside * time) - 20e-9) * 1e9
   if case = 0
@@ -144,6 +143,7 @@ while case lt 2
     print settle_64_192_ns
   end
   destroy
+  setplot const
   let case = case + 1
 end
 .endc

@@ -13,15 +13,15 @@ xcd ref_late ref_b vdd vss sg13g2_dlygate4sd3_1
 xci ref_late_b ref_late vdd vss sg13g2_inv_1
 xcr copy_rst_b ref_b ref_late_b vdd vss sg13g2_nand2_1
 
-* centre and late taps
+* centre tap for the search, early and late taps for tracking
 xt1 t1b tap0 vdd vss sg13g2_inv_1
-xt2 tap1 t1b vdd vss sg13g2_inv_1
-xt3 t3b tap1 vdd vss sg13g2_inv_1
-xt4 tap2 t3b vdd vss sg13g2_inv_1
-xl1 ld1 t1b vdd vss sg13g2_inv_1                  ; fan-out loads set the tap spacing
-xl2 ld2 t3b vdd vss sg13g2_inv_1
-xl3 ld3 t3b vdd vss sg13g2_inv_1
-xms clk_cmp tap0 tap1 tap2 tap2 tap_sel0 tap_sel1 vdd vss sg13g2_mux4_1
+xt2 tap_centre t1b vdd vss sg13g2_inv_1
+xl1 ld1 t1b vdd vss sg13g2_inv_1                  ; fan-out load
+xte tap_early tap_centre vdd vss sg13g2_dlygate4sd3_1
+xtl late_d tap_early vdd vss sg13g2_dlygate4sd3_1
+xt3 t3b late_d vdd vss sg13g2_inv_1
+xt4 tap_late t3b vdd vss sg13g2_inv_1             ; dead band of about 250 ps at typical, over one code step
+xms clk_cmp tap_early tap_centre tap_late tap_late tap_sel0 tap_sel1 vdd vss sg13g2_mux4_1
 
 * StrongARM latch
 xmt tail clk_cmp vss vss sg13_lv_nmos w=2u l=0.13u       ; strong tail, inputs are full-swing logic

@@ -2,82 +2,91 @@
 
 .subckt tune_dac iref code0 code1 code2 code3 code4 code5 code6 code7 itune vdd vss
 
-* Input mirror, 10 uA down to 2 uA
-XNCIN iref iref in_mid vss sg13_lv_nmos w=160u l=2u ng=40
-XNIN in_mid iref vss vss sg13_lv_nmos w=20u l=16u ng=5
-XNCREF gate iref ref_mid vss sg13_lv_nmos w=32u l=2u ng=8
-XNREF ref_mid iref vss vss sg13_lv_nmos w=4u l=16u ng=1
+* Scale iref down to 2 uA
+* Cascode both sides so that the lower devices sit at the same drain voltage. A plain
+* mirror runs 5 to 8 % high at 1.2 V and above, because its output follows the gate line.
+XN_INPUT_CASCODE iref iref input_mid vss sg13_lv_nmos w=160u l=2u ng=40 $ five output cascodes
+XN_INPUT input_mid iref vss vss sg13_lv_nmos w=20u l=16u ng=5 $ five output devices, 10 uA
+XN_MIRROR_CASCODE gate iref mirror_mid vss sg13_lv_nmos w=32u l=2u ng=8 $ wide and short, mid node 0.15 to 0.25 V
+XN_MIRROR mirror_mid iref vss vss sg13_lv_nmos w=4u l=16u ng=1 $ long for low DIBL, 2 uA
 
-* PMOS diode, 50 units
-XPDIODE gate gate vdd vdd sg13_lv_pmos w=50u l=6u ng=50
+* Bias the gate line
+XP_DIODE gate gate vdd vdd sg13_lv_pmos w=50u l=6u ng=50 $ 50 units
 
-* Base, 210 units always on
-XPBASE tailb gate vdd vdd sg13_lv_pmos w=210u l=6u ng=210
-XPBON itune vss tailb vdd sg13_lv_pmos w=31.5u l=0.13u ng=13
+* Source the base
+* Route the base through an always-on switch like the bits. With its drain on itune, a
+* step from 64 to 192 kicked the gate line by 100 uV (1.3 LSB), decaying over about 450 ns.
+XP_BASE tail_base gate vdd vdd sg13_lv_pmos w=210u l=6u ng=210 $ 210 units
+XP_BASE_SWITCH itune vss tail_base vdd sg13_lv_pmos w=48.3u l=0.2u ng=13 $ 0.23 um a unit, as the bits
 
-* Bit sources
-XPS0 tail0 gate vdd vdd sg13_lv_pmos w=1u l=6u ng=1
-XPS1 tail1 gate vdd vdd sg13_lv_pmos w=2u l=6u ng=2
-XPS2 tail2 gate vdd vdd sg13_lv_pmos w=4u l=6u ng=4
-XPS3 tail3 gate vdd vdd sg13_lv_pmos w=8u l=6u ng=8
-XPS4 tail4 gate vdd vdd sg13_lv_pmos w=16u l=6u ng=16
-XPS5 tail5 gate vdd vdd sg13_lv_pmos w=32u l=6u ng=32
-XPS6 tail6 gate vdd vdd sg13_lv_pmos w=64u l=6u ng=64
-XPS7 tail7 gate vdd vdd sg13_lv_pmos w=128u l=6u ng=128
+* Source the bits
+* Build every source from the same 1 um by 6 um finger, one instance a bit. The kit draws
+* its width error once an instance, and equal fingers keep narrow-width shifts out of the weights.
+XP_SOURCE0 tail0 gate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 $ 1 unit, 40 nA, 6 um2
+XP_SOURCE1 tail1 gate vdd vdd sg13_lv_pmos w=2u l=6u ng=2 $ 2 units
+XP_SOURCE2 tail2 gate vdd vdd sg13_lv_pmos w=4u l=6u ng=4 $ 4 units
+XP_SOURCE3 tail3 gate vdd vdd sg13_lv_pmos w=8u l=6u ng=8 $ 8 units
+XP_SOURCE4 tail4 gate vdd vdd sg13_lv_pmos w=16u l=6u ng=16 $ 16 units
+XP_SOURCE5 tail5 gate vdd vdd sg13_lv_pmos w=32u l=6u ng=32 $ 32 units
+XP_SOURCE6 tail6 gate vdd vdd sg13_lv_pmos w=64u l=6u ng=64 $ 64 units
+XP_SOURCE7 tail7 gate vdd vdd sg13_lv_pmos w=128u l=6u ng=128 $ 128 units
 
-* Steering pairs
-XPON0 itune on0 tail0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-XPOFF0 dump off0 tail0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-XPON1 itune on1 tail1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XPOFF1 dump off1 tail1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XPON2 itune on2 tail2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XPOFF2 dump off2 tail2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XPON3 itune on3 tail3 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XPOFF3 dump off3 tail3 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XPON4 itune on4 tail4 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-XPOFF4 dump off4 tail4 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-XPON5 itune on5 tail5 vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-XPOFF5 dump off5 tail5 vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
-XPON6 itune on6 tail6 vdd sg13_lv_pmos w=9.6u l=0.13u ng=4
-XPOFF6 dump off6 tail6 vdd sg13_lv_pmos w=9.6u l=0.13u ng=4
-XPON7 itune on7 tail7 vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
-XPOFF7 dump off7 tail7 vdd sg13_lv_pmos w=19.2u l=0.13u ng=8
+* Steer each bit to itune or to the dump
+* Scale the switches with the weight so that every tail sits at the same voltage. Keep
+* them 0.2 um long, because at 0.13 um their DIBL lets the tails follow itune, and a
+* full-scale step then kicks the gate line by 0.3 LSB at the fast corner.
+XP_ITUNE0 itune itune_gate0 tail0 vdd sg13_lv_pmos w=0.23u l=0.2u ng=1 $ 0.23 um a unit
+XP_DUMP0 dump dump_gate0 tail0 vdd sg13_lv_pmos w=0.23u l=0.2u ng=1
+XP_ITUNE1 itune itune_gate1 tail1 vdd sg13_lv_pmos w=0.46u l=0.2u ng=1
+XP_DUMP1 dump dump_gate1 tail1 vdd sg13_lv_pmos w=0.46u l=0.2u ng=1
+XP_ITUNE2 itune itune_gate2 tail2 vdd sg13_lv_pmos w=0.92u l=0.2u ng=1
+XP_DUMP2 dump dump_gate2 tail2 vdd sg13_lv_pmos w=0.92u l=0.2u ng=1
+XP_ITUNE3 itune itune_gate3 tail3 vdd sg13_lv_pmos w=1.84u l=0.2u ng=1
+XP_DUMP3 dump dump_gate3 tail3 vdd sg13_lv_pmos w=1.84u l=0.2u ng=1
+XP_ITUNE4 itune itune_gate4 tail4 vdd sg13_lv_pmos w=3.68u l=0.2u ng=1
+XP_DUMP4 dump dump_gate4 tail4 vdd sg13_lv_pmos w=3.68u l=0.2u ng=1
+XP_ITUNE5 itune itune_gate5 tail5 vdd sg13_lv_pmos w=7.36u l=0.2u ng=2
+XP_DUMP5 dump dump_gate5 tail5 vdd sg13_lv_pmos w=7.36u l=0.2u ng=2
+XP_ITUNE6 itune itune_gate6 tail6 vdd sg13_lv_pmos w=14.72u l=0.2u ng=4
+XP_DUMP6 dump dump_gate6 tail6 vdd sg13_lv_pmos w=14.72u l=0.2u ng=4
+XP_ITUNE7 itune itune_gate7 tail7 vdd sg13_lv_pmos w=29.44u l=0.2u ng=8
+XP_DUMP7 dump dump_gate7 tail7 vdd sg13_lv_pmos w=29.44u l=0.2u ng=8
 
-* Dump diode
-XNDUMP dump dump vss vss sg13_lv_nmos w=8u l=1u ng=1
+* Sink the unused bits
+XN_DUMP dump dump vss vss sg13_lv_nmos w=8u l=1u ng=1 $ as the ring master, holds the dump near itune
 
-* Switch drive
-XNA0 on0 code0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPA0 on0 code0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNB0 off0 on0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPB0 off0 on0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNA1 on1 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPA1 on1 code1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNB1 off1 on1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPB1 off1 on1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNA2 on2 code2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPA2 on2 code2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNB2 off2 on2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPB2 off2 on2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNA3 on3 code3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPA3 on3 code3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNB3 off3 on3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPB3 off3 on3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNA4 on4 code4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPA4 on4 code4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNB4 off4 on4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPB4 off4 on4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNA5 on5 code5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPA5 on5 code5 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNB5 off5 on5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPB5 off5 on5 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNA6 on6 code6 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPA6 on6 code6 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNB6 off6 on6 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPB6 off6 on6 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNA7 on7 code7 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPA7 on7 code7 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-XNB7 off7 on7 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPB7 off7 on7 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+* Drive each pair with the code and its complement
+XN_INVERT0 itune_gate0 code0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_INVERT0 itune_gate0 code0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_RESTORE0 dump_gate0 itune_gate0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_RESTORE0 dump_gate0 itune_gate0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_INVERT1 itune_gate1 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_INVERT1 itune_gate1 code1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_RESTORE1 dump_gate1 itune_gate1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_RESTORE1 dump_gate1 itune_gate1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_INVERT2 itune_gate2 code2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_INVERT2 itune_gate2 code2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_RESTORE2 dump_gate2 itune_gate2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_RESTORE2 dump_gate2 itune_gate2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_INVERT3 itune_gate3 code3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_INVERT3 itune_gate3 code3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_RESTORE3 dump_gate3 itune_gate3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_RESTORE3 dump_gate3 itune_gate3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_INVERT4 itune_gate4 code4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_INVERT4 itune_gate4 code4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_RESTORE4 dump_gate4 itune_gate4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_RESTORE4 dump_gate4 itune_gate4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_INVERT5 itune_gate5 code5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_INVERT5 itune_gate5 code5 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_RESTORE5 dump_gate5 itune_gate5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_RESTORE5 dump_gate5 itune_gate5 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_INVERT6 itune_gate6 code6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_INVERT6 itune_gate6 code6 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_RESTORE6 dump_gate6 itune_gate6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_RESTORE6 dump_gate6 itune_gate6 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_INVERT7 itune_gate7 code7 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_INVERT7 itune_gate7 code7 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XN_RESTORE7 dump_gate7 itune_gate7 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XP_RESTORE7 dump_gate7 itune_gate7 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 
 .ends

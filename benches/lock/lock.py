@@ -13,8 +13,9 @@ from measure.edges import EdgeError, crossings, figures, read_waveform  # noqa: 
 
 REF_PERIOD = 40e-9
 RESET_END = 100e-9
-CYCLES = 92
+CYCLES = 84
 TARGET_HZ = 200e6
+VECTORS = ["v(clk_out)", "v(ref_clk)", "v(lock)", "v(hold)", "i(vdd)"] + [f"v(code{bit})" for bit in range(8)]
 
 
 def say(text):
@@ -91,10 +92,14 @@ def run(name, text):
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    # A failed co-simulation load only warns, so catch it here
+    # A failed co-simulation load only warns, so catch it here. The Icarus shim reports a
+    # time reversal whenever ngspice rejects a step after an event, which is counted instead.
+    reversals = text.count("time reversal")
     for bad in ("mismatched", "Unable to open", "Error", "error:", "aborted", "Timestep too small"):
-        if bad in text:
+        if bad in text.replace("Error: time reversal", "time reversal"):
             fail(f"{name}: ngspice reported '{bad}', see {name}.log")
+    if reversals:
+        say(f"{name}: the Icarus shim saw {reversals} time reversals after rejected steps")
     if done.returncode != 0:
         fail(f"{name}: ngspice exited with {done.returncode}")
     return folder
@@ -122,10 +127,14 @@ vfreeze freeze 0 0
 xtracker ref_clk early rst_n freeze code0 code1 code2 code3 code4 code5 code6 code7
 + inj_en hold tap_sel0 tap_sel1 lock vdig 0 freq_tracker_dig
 """
-    vectors = ["v(clk_out)", "v(ref_clk)", "v(lock)", "v(hold)", "i(vdd)"] + [f"v(code{bit})" for bit in range(8)]
     folder = run("lock", deck("Birch-Lock lock bench", instruments(vdd) + tracker,
-                              f"tran 10p {stop:.4g} 0 25p", vectors, "lock.txt"))
-    wave = folder / "lock.txt"
+                              f"tran 10p {stop:.4g} 0 25p", VECTORS, "lock.txt"))
+    settled = analyse(folder / "lock.txt", VECTORS, vdd, stop)
+    free_running(settled, vdd)
+
+
+def analyse(wave, vectors, vdd, stop):
+    half = vdd / 2
     try:
         columns = {name: read_waveform(wave, column=index + 1) for index, name in enumerate(vectors)}
     except EdgeError as error:
@@ -164,12 +173,14 @@ xtracker ref_clk early rst_n freeze code0 code1 code2 code3 code4 code5 code6 co
     after = [code for edge, code in codes if edge > locked_at]
     span = max(after) - min(after)
 
-    # output figures over whole reference periods after lock
-    start = min(edge for edge in ref_edges if edge > locked_at + REF_PERIOD)
-    whole = int((ref_edges[-1] - start) / REF_PERIOD)
-    window_stop = start + whole * REF_PERIOD
+    # output figures from an output edge to the same edge a whole number of reference periods later
+    first_ref = min(edge for edge in ref_edges if edge > locked_at + REF_PERIOD)
+    whole = int((ref_edges[-1] - first_ref) / REF_PERIOD) - 1
     clk_times, clk_values = columns["v(clk_out)"]
     edges = crossings(clk_times, clk_values, half)
+    clk_rising = [time for time, kind in edges if kind == "R"]
+    start = min(time for time in clk_rising if time > first_ref)
+    window_stop = min(time for time in clk_rising if time > first_ref + whole * REF_PERIOD)
     try:
         result = figures(edges, start, window_stop, REF_PERIOD)
     except EdgeError as error:
@@ -191,8 +202,11 @@ xtracker ref_clk early rst_n freeze code0 code1 code2 code3 code4 code5 code6 co
     print(f"duty_max_pct = {result['duty_max_pct']:.3f}")
     print(f"power_uw = {power_uw:.2f}")
 
-    # free-running frequency at the settled code, injection off
-    settled = after[-1]
+    return after[-1]
+
+
+def free_running(settled, vdd):
+    half = vdd / 2
     codes_held = "\n".join(f"vcode{bit} code{bit} 0 {vdd if settled >> bit & 1 else 0}" for bit in range(8))
     free = f"""
 {codes_held}

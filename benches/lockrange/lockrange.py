@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""Injection lock range bench"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "coderange"))
+
+import freerun  # noqa: E402
+import phase  # noqa: E402
+from freerun import BenchError, say  # noqa: E402
+from measure.edges import EdgeError  # noqa: E402
+
+BENCH = "lockrange"
+RATIO = 8
+EDGE = freerun.EDGE
+FIRST_EDGE = 3e-9
+NEAR_PCT = 3.0
+SEARCH_RUNS = 3
+
+# Reference periods at f0/8 before the ramp, then the ramp itself
+LEAD = 3
+RAMP = 32
+REACH = 0.05
+
+# Limit the time step to 50 ps, at half the cost of 25 ps. The ring then runs about
+# 0.6 % slow, but f0 is found with the same limit, so the offsets keep their size.
+STEP = 50e-12
+
+# The whole top costs too much for two ramps of 35 reference periods, so the ring
+# runs with the blocks that set its frequency and injection and the loads they see.
+# A second output buffer stands in for the divider, whose input pair is the same.
+CORE = """
+.subckt lock_core ref_in iref code0 code1 code2 code3 code4 code5 code6 code7 inj_en hold vdd vss
+xref ref_in ref_b ref_clk vdd vss ref_buffer
+xdac iref code0 code1 code2 code3 code4 code5 code6 code7 itune vdd vss tune_dac
+xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 vdd vss ring_core
+xpulse ref_clk ref_b inj_en hold itune vbp inj vdd vss pulse_gen
+
+* output buffer and divider stand-in
+xout p2 n2 clk_out vdd vss out_buffer
+cclkwire clk_out vss 20f
+xdivin p4 n4 divin_out vdd vss out_buffer
+
+* comparator gates on ref_b
+xcmpinv cmp_inv ref_b vdd vss sg13g2_inv_1
+xcmpdly cmp_late ref_b vdd vss sg13g2_dlygate4sd3_1
+xcmpnand cmp_rst ref_b vdd vdd vss sg13g2_nand2_1
+.ends lock_core
+"""
+
+
+def core(vdd, code, reference, inj_en, hold):
+    return freerun.sources(vdd, code, reference, inj_en, hold) + CORE + """
+xdut ref_in iref code0 code1 code2 code3 code4 code5 code6 code7 inj_en hold vdd 0 lock_core
+"""
+
+
+def simulate(name, title, vdd, code, reference, inj_en, stop):
+    body = core(vdd, code, reference, inj_en, freerun.hold_release(vdd)) + "\n.option method=gear reltol=1e-3\n"
+    control = f"""save v(xdut.p4)
+tran 10p {stop:.4g} 0 {STEP:.4g}
+wrdata {name}.txt v(xdut.p4)"""
+    folder = freerun.run(BENCH, name, freerun.deck(title, body, control))
+    return [time for time in freerun.rising(folder / f"{name}.txt", vdd) if time > freerun.HOLD_RELEASE]
+
+
+def secant_code(points):
+    """Return the code whose frequency the two points nearest the target point to."""
+    (code_a, frequency_a), (code_b, frequency_b) = sorted(
+        points.items(), key=lambda item: abs(math.log(item[1] / freerun.TARGET_HZ)))[:2]
+    slope = (math.log(frequency_b) - math.log(frequency_a)) / (code_b - code_a)
+    if slope <= 0:
+        raise BenchError(f"the frequency does not rise with the code ({points})")
+    code = code_a + math.log(freerun.TARGET_HZ / frequency_a) / slope
+    return min(max(round(code), 0), 255)
+
+
+def find_code(vdd):
+    """Return a code whose free-running frequency lies near the target, by secant steps."""
+    points = {128: freerun.free_running(BENCH, "search128", vdd, 128, core, STEP)}
+    end = 0 if points[128] > freerun.TARGET_HZ else 255
+    points[end] = freerun.free_running(BENCH, f"search{end}", vdd, end, core, STEP)
+    code = end
+    for attempt in range(SEARCH_RUNS):
+        code = secant_code(points)
+        if code in points:
+            break
+        points[code] = freerun.free_running(BENCH, f"search{code}", vdd, code, core, STEP)
+        if abs(points[code] / freerun.TARGET_HZ - 1) * 100 <= NEAR_PCT:
+            break
+    code = min(points, key=lambda key: abs(math.log(points[key] / freerun.TARGET_HZ)))
+    say(BENCH, f"code {code} runs free at {points[code] / 1e6:.3f} MHz with the reference held")
+    return code, points[code]
+
+
+def reference_pwl(vdd, periods):
+    """Return the PWL text of the reference and the middle of each of its rising edges."""
+    points = ["0 0"]
+    edges = []
+    start = FIRST_EDGE
+    for period in periods:
+        points += [f"{start:.10g} 0", f"{start + EDGE:.10g} {vdd}",
+                   f"{start + period / 2:.10g} {vdd}", f"{start + period / 2 + EDGE:.10g} 0"]
+        edges.append(start + EDGE / 2)
+        start += period
+    edges.append(start + EDGE / 2)
+    points.append(f"{start:.10g} 0")
+    points.append(f"{start + EDGE:.10g} {vdd}")
+    lines = [" ".join(points[index:index + 4]) for index in range(0, len(points), 4)]
+    return "pwl(" + "\n+ ".join(lines) + ")", edges
+
+
+def lock_limit(vdd, code, f0, side):
+    """Return the size of the last reference offset, in %, at which the ring held its phase."""
+    name = "below" if side < 0 else "above"
+    periods = phase.ramp_periods(RATIO / f0, LEAD, RAMP, side * REACH)
+    reference, reference_edges = reference_pwl(vdd, periods)
+    ring_edges = simulate(name, f"Birch-Lock lock range {name} f0/8 at code {code}", vdd, code, reference, vdd,
+                          reference_edges[-1] + 0.5 / f0)
+    try:
+        phases = phase.nearest_phases(reference_edges, ring_edges)
+    except phase.PhaseError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+    # Keep the phase table beside the waveform
+    offsets = [0.0] + phase.offsets_pct(RATIO / f0, periods)
+    table = Path(os.environ["SIGNOFF_DIR"]) / f"{name}_phase.txt"
+    table.write_text("# edge offset_pct phase_ps\n" + "".join(
+        f"{index} {offset:.4f} {value * 1e12:.1f}\n" for index, (offset, value) in enumerate(zip(offsets, phases))))
+
+    # Judge from the first ramp edge, so that the move before it was made at f0/8
+    slip, reason = phase.first_slip(phases, 1 / f0, LEAD + 1)
+    if slip is None:
+        say(BENCH, f"{name}: lock held to the end of the ramp at {offsets[-1]:+.3f} %, so the ramp must reach further")
+        return abs(offsets[-1])
+    held = offsets[slip - 1]
+    say(BENCH, f"{name}: {reason} at reference edge {slip}, offset {offsets[slip]:+.3f} %, "
+               f"last held at {held:+.3f} %")
+    return abs(held)
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # Code near the target and its free-running frequency
+    code, f0 = find_code(vdd)
+
+    # One ramp each side, tracking frozen
+    below = lock_limit(vdd, code, f0, -1)
+    above = lock_limit(vdd, code, f0, +1)
+
+    print(f"code = {code}")
+    print(f"f0_mhz = {f0 / 1e6:.3f}")
+    print(f"below_pct = {below:.3f}")
+    print(f"above_pct = {above:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, phase.PhaseError, EdgeError) as error:
+        print(f"{BENCH}: error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

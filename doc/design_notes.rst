@@ -1,0 +1,87 @@
+Design notes
+============
+
+Each entry is a failure met while the first-cut circuit was built, with its
+cause and the fix. Figures come from schematic runs at the typical corner
+unless the entry says otherwise.
+
+Ring frequency set by its loads
+-------------------------------
+
+The ring alone, with its starving devices equal to the masters, ran at
+245 MHz with 13.5 uA of tuning current. With the divider, output buffer and
+pulse generator on its nodes and 1.5 fF of estimated wire on each node it
+fell to 117 MHz at 12 uA. The starving devices were raised to 1.25 times
+the masters, which puts 200 MHz near 11 uA at typical.
+
+Frequency against current is steeper than linear
+------------------------------------------------
+
+Between the end codes the frequency rises by 2.5 to 3 times for a current
+ratio of 2.2, an exponent of 1.2 to 1.4 rather than the 0.9 of the plan.
+The largest code step, at code 0, is therefore about 0.6% with a base of
+210 units. This stays open in ``code_step`` until the base of the DAC is
+raised.
+
+Injection pulse too narrow
+--------------------------
+
+With the width line starved like a ring half-stage, the pulse was 167 ps
+wide, far less than the 1.4 stage delays planned, because the line's nodes
+carry less load than a ring node. A ring 1.3% fast then never locked. The
+width line's starving devices were cut to half the ring's, which gave
+about 0.5 ns.
+
+Comparator clock copy held in reset
+-----------------------------------
+
+The copy of the flag flip-flop was reset while the reference was low, so
+its reset was released only two gate delays before its clock edge, inside
+the flip-flop's recovery time, and the comparator was never clocked. The
+reset is now a short pulse just after the reference falls.
+
+Tracker
+-------
+
+ngspice lowers the case of ``sim_args`` paths, and a missing ``.vvp`` file
+only gives a warning while the tracker's outputs stay at 0. The d_cosim
+scripts and the lock bench treat that warning as a failure. An
+``adc_bridge`` left at its default thresholds passes a slow edge through
+the unknown state, which Icarus counts as two clock edges, so the bridges
+switch at half the supply.
+
+Search settled 4% slow
+----------------------
+
+The first whole-circuit run at typical raised ``lock`` after 38 cycles on a
+ring that was not locked. The search ended at code 50, where the ring runs
+free 4.1% slow, and tracking read a mix of early and late decisions on the
+unlocked ring and kept the code. A ring released from ``hold`` starts with
+``p1`` rising at the end of the release pulse, so its eighth counted edge
+comes about 1 ns sooner than that of a ring held in lock, whose counted edge
+sits one stage ahead of the injected fall. A search sample at the tracking
+instant therefore read a slow ring as fast. Two more replica stages now
+delay the pulse, and with it the release, past the search's sampling
+instant, and the tracking taps sit later than the centre tap by a delay gate
+each.
+
+Planted latch fault
+-------------------
+
+A latch four times too strong does not stop this ring. The latch and main
+inverters share their starving devices, so a stronger latch slows a stage
+rather than holding it, and the ring still starts in 23 ns at the slow corner
+and runs at about 60 MHz. The planted start-up fault therefore makes the
+latches sixteen times wider, eight times the main inverter, where the ring
+crawls below 25 MHz. A latch of an eighth of the main inverter leaves the
+common-mode dead state stable at the slow corner, so the design's half lies
+inside the window on both sides.
+
+Jitter estimate at the fast corner
+----------------------------------
+
+The ``.noise`` estimate gives 11.5 ps RMS at the fast corner and code 128,
+over the 10 ps of the stretch row, from the stage's noise at its switching
+point and its slower edges there. The figure is an estimate from one
+half-stage and errs high, because it leaves out the averaging of the two
+halves of each stage.
