@@ -21,11 +21,16 @@ EDGE = freerun.EDGE
 FIRST_EDGE = 3e-9
 NEAR_PCT = 3.0
 SEARCH_RUNS = 3
+RUN_PERIODS = 10
+F0_PERIODS = 25
 
-# Reference periods at f0/8 before the ramp, then the ramp itself
-LEAD = 3
-RAMP = 32
+# Reference periods held before each ramp, then the ramp, and the coarser ramp
+# beyond it that runs only where the ring held its phase to the first ramp's end
+LEAD = 5
+RAMP = 30
 REACH = 0.05
+FURTHER_RAMP = 15
+FURTHER = 0.10
 
 # Limit the time step to 50 ps, at half the cost of 25 ps. The ring then runs about
 # 0.6 % slow, but f0 is found with the same limit, so the offsets keep their size.
@@ -81,21 +86,30 @@ def secant_code(points):
 
 
 def find_code(vdd):
-    """Return a code whose free-running frequency lies near the target, by secant steps."""
-    points = {128: freerun.free_running(BENCH, "search128", vdd, 128, core, STEP)}
-    end = 0 if points[128] > freerun.TARGET_HZ else 255
-    points[end] = freerun.free_running(BENCH, f"search{end}", vdd, end, core, STEP)
-    code = end
+    """Return a code whose free-running frequency lies near the target, and that frequency f0."""
+    points = {}
+
+    def measure(code, stop=freerun.FIRST_STOP):
+        points[code] = freerun.free_running(BENCH, f"search{code}", vdd, code, core, STEP, stop)
+
+    # Start halfway to the end code that lies towards the target, then take secant steps
+    measure(128)
+    measure(64 if points[128] > freerun.TARGET_HZ else 192)
     for attempt in range(SEARCH_RUNS):
         code = secant_code(points)
         if code in points:
             break
-        points[code] = freerun.free_running(BENCH, f"search{code}", vdd, code, core, STEP)
+        measure(code, freerun.HOLD_RELEASE + RUN_PERIODS / freerun.TARGET_HZ)
         if abs(points[code] / freerun.TARGET_HZ - 1) * 100 <= NEAR_PCT:
             break
     code = min(points, key=lambda key: abs(math.log(points[key] / freerun.TARGET_HZ)))
-    say(BENCH, f"code {code} runs free at {points[code] / 1e6:.3f} MHz with the reference held")
-    return code, points[code]
+    say(BENCH, f"code {code} is nearest the target")
+
+    # Run the code again for longer. A slow part of the bias settling leaves the
+    # extrapolation from a short run about 0.15 % fast, which would shift both offsets.
+    f0 = freerun.free_running(BENCH, "free", vdd, code, core, STEP,
+                              freerun.HOLD_RELEASE + F0_PERIODS / points[code])
+    return code, f0
 
 
 def reference_pwl(vdd, periods):
@@ -115,42 +129,64 @@ def reference_pwl(vdd, periods):
     return "pwl(" + "\n+ ".join(lines) + ")", edges
 
 
+def ramp(name, vdd, code, f0, start, end, steps):
+    """Ramp the reference offset from start to end, as fractions of f0/8, and return
+    the last offset in % at which the ring held its phase and the index of the lost edge."""
+    period = RATIO / f0
+    periods = phase.ramp_periods(period / (1 + start), LEAD, steps, (1 + end) / (1 + start) - 1)
+    offsets = phase.offsets_pct(period, periods[:1] + periods)
+    reference, reference_edges = reference_pwl(vdd, periods)
+    ring_edges = simulate(name, f"Birch-Lock lock range, reference ramp at code {code}", vdd, code, reference, vdd,
+                          reference_edges[-1] + 1.5 / f0)
+
+    # Follow the counted edge from the second last lead edge on
+    anchor = LEAD - 1
+    try:
+        phases = phase.counted_phases(reference_edges[anchor:], ring_edges, RATIO)
+        lost, reason = phase.first_loss(phases, 1 / f0)
+    except phase.PhaseError as error:
+        raise BenchError(f"{name}: {error}") from None
+    if lost is None and len(phases) < len(reference_edges) - anchor:
+        lost, reason = len(phases), "the ring edges ran out"
+
+    # Keep the phase table beside the waveform
+    table = Path(os.environ["SIGNOFF_DIR"]) / f"{name}_phase.txt"
+    table.write_text("# edge offset_pct phase_ps\n" + "".join(
+        f"{anchor + index} {offsets[anchor + index]:.4f} {value * 1e12:.1f}\n" for index, value in enumerate(phases)))
+
+    if lost is None:
+        say(BENCH, f"{name}: lock held to the end of the ramp at {offsets[-1]:+.3f} %")
+        return offsets[-1], None
+    held = offsets[anchor + lost - 1]
+    say(BENCH, f"{name}: {reason} at reference edge {anchor + lost}, offset {offsets[anchor + lost]:+.3f} %, "
+               f"last held at {held:+.3f} %")
+    return held, anchor + lost
+
+
 def lock_limit(vdd, code, f0, side):
     """Return the size of the last reference offset, in %, at which the ring held its phase."""
     name = "below" if side < 0 else "above"
-    periods = phase.ramp_periods(RATIO / f0, LEAD, RAMP, side * REACH)
-    reference, reference_edges = reference_pwl(vdd, periods)
-    ring_edges = simulate(name, f"Birch-Lock lock range {name} f0/8 at code {code}", vdd, code, reference, vdd,
-                          reference_edges[-1] + 0.5 / f0)
-    try:
-        phases = phase.nearest_phases(reference_edges, ring_edges)
-    except phase.PhaseError as error:
-        raise BenchError(f"{name}: {error}") from None
+    held, lost = ramp(name, vdd, code, f0, 0, side * REACH, RAMP)
+    if lost is not None:
+        return abs(held)
 
-    # Keep the phase table beside the waveform
-    offsets = [0.0] + phase.offsets_pct(RATIO / f0, periods)
-    table = Path(os.environ["SIGNOFF_DIR"]) / f"{name}_phase.txt"
-    table.write_text("# edge offset_pct phase_ps\n" + "".join(
-        f"{index} {offset:.4f} {value * 1e12:.1f}\n" for index, (offset, value) in enumerate(zip(offsets, phases))))
-
-    # Judge from the first ramp edge, so that the move before it was made at f0/8
-    slip, reason = phase.first_slip(phases, 1 / f0, LEAD + 1)
-    if slip is None:
-        say(BENCH, f"{name}: lock held to the end of the ramp at {offsets[-1]:+.3f} %, so the ramp must reach further")
-        return abs(offsets[-1])
-    held = offsets[slip - 1]
-    say(BENCH, f"{name}: {reason} at reference edge {slip}, offset {offsets[slip]:+.3f} %, "
-               f"last held at {held:+.3f} %")
-    return abs(held)
+    # Ramp on from where the first ramp ended, locking afresh there
+    further, lost = ramp(f"{name}_further", vdd, code, f0, side * REACH, side * FURTHER, FURTHER_RAMP)
+    if lost == LEAD + 1:
+        say(BENCH, f"{name}: the ring did not lock afresh at {held:+.3f} %, so {abs(held):.3f} % is a lower bound")
+        return abs(held)
+    if lost is None:
+        say(BENCH, f"{name}: {abs(further):.3f} % is a lower bound, the ramp must reach further")
+    return abs(further)
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # Code near the target and its free-running frequency
+    # Find a code near the target and its free-running frequency
     code, f0 = find_code(vdd)
 
-    # One ramp each side, tracking frozen
+    # Ramp the reference away on each side, tracking frozen
     below = lock_limit(vdd, code, f0, -1)
     above = lock_limit(vdd, code, f0, +1)
 

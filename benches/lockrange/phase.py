@@ -24,37 +24,52 @@ def offsets_pct(start, periods):
     return [(start / period - 1) * 100 for period in periods]
 
 
-def nearest_phases(reference_edges, ring_edges):
-    """Return, for each reference edge, the time from it to the nearest ring edge."""
+def counted_phases(reference_edges, ring_edges, ratio):
+    """Return the time from each reference edge to its counted ring edge.
+
+    The counted edge is the ring edge nearest the first reference edge, and then
+    every ratio-th ring edge after it, as the divider counts them. The list ends
+    early where the ring edges run out.
+    """
     if len(ring_edges) < 2:
         raise PhaseError(f"{len(ring_edges)} ring edges, the ring did not run")
     if any(later <= earlier for earlier, later in zip(ring_edges, ring_edges[1:])):
         raise PhaseError("ring edges out of order")
+    first = reference_edges[0]
+    index = bisect.bisect_left(ring_edges, first)
+    index = min((candidate for candidate in (index - 1, index) if 0 <= candidate < len(ring_edges)),
+                key=lambda candidate: abs(ring_edges[candidate] - first))
     phases = []
     for edge in reference_edges:
-        index = bisect.bisect_left(ring_edges, edge)
-        nearby = ring_edges[max(index - 1, 0):index + 1]
-        phases.append(min((ring - edge for ring in nearby), key=abs))
+        if index >= len(ring_edges):
+            break
+        phases.append(ring_edges[index] - edge)
+        index += ratio
     return phases
 
 
-def first_slip(phases, ring_period, start):
-    """Return the index of the first reference edge, from start on, at which the ring stopped
-    holding its phase, and the reason, or None and an empty reason if every edge held.
+def first_loss(phases, ring_period):
+    """Return the index of the first phase, from the third on, at which the ring stopped
+    holding its phase to the reference, and the reason, or None and an empty reason.
 
     The phase may move by at most a quarter ring period from one reference edge to the
-    next, and the move itself may change by at most an eighth of a ring period, so that
-    a phase swinging back and forth counts as lost like a phase that slipped.
+    next, and the move itself may change by at most an eighth, so that a phase swinging
+    back and forth counts as lost like one that slipped. The phase may also drift by at
+    most half a ring period from the second phase, beyond which the counted edge lies
+    nearer the place of its neighbour.
     """
     if not ring_period > 0:
         raise PhaseError(f"ring period {ring_period!r} is not positive")
-    if not 2 <= start < len(phases):
-        raise PhaseError(f"check from edge {start} asked for, {len(phases)} edges given")
-    moves = [after - before for before, after in zip(phases, phases[1:])]
-    for index in range(start, len(phases)):
-        move, move_before = moves[index - 1], moves[index - 2]
+    if len(phases) < 3:
+        raise PhaseError(f"{len(phases)} phases, at least 3 are needed")
+    for index in range(2, len(phases)):
+        move = phases[index] - phases[index - 1]
+        move_before = phases[index - 1] - phases[index - 2]
+        drift = phases[index] - phases[1]
         if abs(move) > ring_period / 4:
             return index, f"phase moved by {move * 1e12:.0f} ps"
         if abs(move - move_before) > ring_period / 8:
             return index, f"phase move changed from {move_before * 1e12:.0f} to {move * 1e12:.0f} ps"
+        if abs(drift) > ring_period / 2:
+            return index, f"phase drifted by {drift * 1e12:.0f} ps"
     return None, ""

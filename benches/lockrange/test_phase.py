@@ -42,36 +42,49 @@ def test_ramp_needs_a_lead_and_a_period():
         phase.ramp_periods(0.0, 3, 32, 0.05)
 
 
-# Nearest ring edge
+# Counted ring edge
 
-def test_nearest_edge_on_either_side():
-    print("phase: ring edges 0.3 ns before and 0.7 ns after, then 0.9 ns before and 0.2 ns after")
-    reference = [40e-9, 80e-9]
-    ring = [39.7e-9, 40.7e-9, 79.1e-9, 80.2e-9]
-    phases = phase.nearest_phases(reference, ring)
-    assert phases[0] == pytest.approx(-0.3e-9, abs=1e-15)
-    assert phases[1] == pytest.approx(0.2e-9, abs=1e-15)
+def ring_locked(phases, ratio=8):
+    """Return ring edges one ring period apart, moved so that every ratio-th edge lies at the given phases."""
+    edges = []
+    for cycle, value in enumerate(phases):
+        start = cycle * REFERENCE + value
+        edges += [start + index * RING for index in range(ratio)]
+    return edges
 
 
-def test_edges_beyond_the_ring_take_the_last_or_first():
-    print("phase: reference edges before the first and after the last ring edge")
-    phases = phase.nearest_phases([1e-9, 50e-9], [10e-9, 20e-9])
-    assert phases == [pytest.approx(9e-9), pytest.approx(-30e-9)]
+def test_counted_edge_follows_the_count_past_half_a_period():
+    print("phase: counted edge drifting from 0.3 to 0.8 ring periods late")
+    wanted = [(0.3 + 0.05 * cycle) * RING for cycle in range(11)]
+    phases = phase.counted_phases([cycle * REFERENCE for cycle in range(11)], ring_locked(wanted), 8)
+    assert phases == [pytest.approx(value, abs=1e-15) for value in wanted]
+
+
+def test_first_counted_edge_is_the_nearest_on_either_side():
+    print("phase: nearest edge 0.3 ns before, then 0.2 ns after the first reference edge")
+    assert phase.counted_phases([40e-9], [39.7e-9, 44.7e-9], 8) == [pytest.approx(-0.3e-9, abs=1e-15)]
+    assert phase.counted_phases([40e-9], [35.2e-9, 40.2e-9], 8) == [pytest.approx(0.2e-9, abs=1e-15)]
+
+
+def test_phases_stop_where_the_ring_edges_run_out():
+    print("phase: ring edges for two reference periods of four")
+    edges = ring_locked([0.0, 0.0])
+    assert len(phase.counted_phases([cycle * REFERENCE for cycle in range(4)], edges, 8)) == 2
 
 
 def test_stopped_or_garbled_ring_fails():
     print("phase: one ring edge, and edges out of order")
     with pytest.raises(PhaseError, match="did not run"):
-        phase.nearest_phases([40e-9], [39e-9])
+        phase.counted_phases([40e-9], [39e-9], 8)
     with pytest.raises(PhaseError, match="out of order"):
-        phase.nearest_phases([40e-9], [39e-9, 38e-9])
+        phase.counted_phases([40e-9], [39e-9, 38e-9], 8)
 
 
 # Lost lock
 
 def test_smooth_phase_holds():
     print("phase: phase moving 40 ps every reference edge")
-    index, reason = phase.first_slip(smooth(30), RING, 4)
+    index, reason = phase.first_loss(smooth(30), RING)
     assert index is None and reason == ""
 
 
@@ -80,15 +93,15 @@ def test_slip_is_found_at_its_edge():
     phases = smooth(30)
     for index in range(20, 30):
         phases[index] -= RING / 3
-    index, reason = phase.first_slip(phases, RING, 4)
+    index, reason = phase.first_loss(phases, RING)
     assert index == 20
     assert "moved" in reason
 
 
 def test_quarter_period_moves_are_the_limit():
     print("phase: moves just under and just over a quarter period, with no change between them")
-    assert phase.first_slip(smooth(10, move=0.24 * RING), RING, 4)[0] is None
-    assert phase.first_slip(smooth(10, move=0.26 * RING), RING, 4)[0] == 4
+    assert phase.first_loss(smooth(3, move=0.24 * RING), RING)[0] is None
+    assert phase.first_loss(smooth(3, move=0.26 * RING), RING)[0] == 2
 
 
 def test_swinging_phase_is_found_where_it_swings_back():
@@ -96,30 +109,38 @@ def test_swinging_phase_is_found_where_it_swings_back():
     phases = smooth(30)
     for index in range(15, 30, 2):
         phases[index] += 0.1 * RING
-    index, reason = phase.first_slip(phases, RING, 4)
+    index, reason = phase.first_loss(phases, RING)
     assert index == 16
     assert "changed" in reason
+
+
+def test_drift_beyond_half_a_period_is_lost():
+    print("phase: 0.2 ring periods a reference edge, from 0.1 periods early")
+    phases = smooth(10, start=-0.1 * RING, move=0.2 * RING)
+    index, reason = phase.first_loss(phases, RING)
+    assert index == 4
+    assert "drifted" in reason
+    phases = smooth(10, start=0.1 * RING, move=-0.2 * RING)
+    assert phase.first_loss(phases, RING)[0] == 4
 
 
 @pytest.mark.parametrize("slip, swing, first", [(12, 20, 12), (20, 12, 13)])
 def test_first_failure_wins_in_either_order(slip, swing, first):
     print(f"phase: slip at edge {slip}, swing at edge {swing}")
-    phases = smooth(30)
+    phases = smooth(30, move=5 * PS)
     for index in range(slip, 30):
-        phases[index] += RING / 2
+        phases[index] += 0.3 * RING
     for index in range(swing, 30, 2):
         phases[index] += 0.1 * RING
-    assert phase.first_slip(phases, RING, 4)[0] == first
+    assert phase.first_loss(phases, RING)[0] == first
 
 
-def test_bad_window_or_period_fails():
-    print("phase: check from edge 1, past the end, and a zero ring period")
-    with pytest.raises(PhaseError, match="edge 1"):
-        phase.first_slip(smooth(10), RING, 1)
-    with pytest.raises(PhaseError, match="edge 10"):
-        phase.first_slip(smooth(10), RING, 10)
+def test_short_list_or_bad_period_fails():
+    print("phase: two phases, and a zero ring period")
+    with pytest.raises(PhaseError, match="at least 3"):
+        phase.first_loss(smooth(2), RING)
     with pytest.raises(PhaseError, match="not positive"):
-        phase.first_slip(smooth(10), 0.0, 4)
+        phase.first_loss(smooth(10), 0.0)
 
 
 # Reference source
