@@ -85,3 +85,51 @@ over the 10 ps of the stretch row, from the stage's noise at its switching
 point and its slower edges there. The figure is an estimate from one
 half-stage and errs high, because it leaves out the averaging of the two
 halves of each stage.
+
+Code range at the supply ends
+-----------------------------
+
+The ring speeds up as the supply falls. At code 0 it runs at 210.5 MHz at
+0.9 V and 116.3 MHz at 1.32 V at typical, and at 229.4 MHz and 91.4 MHz at
+the fast corner, a factor of 2.5 from the supply alone. ``range_below``
+therefore misses at 0.9 V (-5.3% at typical, -14.7% at fast). The
+frequency rises with the tuning current by an exponent of 1.2 to 1.7 at
+1.2 V and above, so the step at code 0, (1 + 1/210)^k - 1, reaches 0.6 to
+0.8% and ``code_step`` misses there. With every step at or under 0.6%, a
+linear 8-bit DAC spans at most about 2.8 times in frequency, which does not
+cover the 2.5 times of the supply with both 3% margins and process. The
+ring's supply dependence must come down (a regulated ring supply) or the
+DAC must be segmented. This is the first attempt on both rows.
+
+Lock range below the free-running frequency
+-------------------------------------------
+
+The switch can only pull ``p1`` low, so a slow reference is followed only
+by holding ``p1`` low past its natural rise, by at most the pulse width once
+per reference period. With a 0.50 ns pulse at typical that is 1.25% of
+40 ns, and ``lock_range_below`` gives 1.38% at typical against 1.5%. The
+slow corner gives 6.7% and the fast corner 1.7%. A pulse of about 0.8 ns
+should give 2%, and must then be checked against ``period_deviation``. This
+is the first attempt on the row.
+
+Period deviation and the tracking taps
+--------------------------------------
+
+At typical the loop settles with the ring 1.8% slow in free run, so the
+injected cycle is shortened by about 0.7 ns and ``period_deviation`` gives
+1105 ps. The tracking taps sit about 0.7 ns later than the instant at which
+a ring on target sets its flag. They are made of delay gates, whose delay
+does not follow the ring's stage delay over corners, and must move to
+starved stages on the ring's bias. This is the first attempt on the row.
+
+Bench notes
+-----------
+
+The code-range bench runs the DAC's operating points with the ring's
+stages unpowered, because the held ring fights the switch in its latches
+and made every operating point take about 175 iterations. The master diode,
+the DAC's only DC load, stays in place. A ring released from ``hold`` takes
+several periods to settle, so the bench extrapolates the settled period
+from the last ones. The lock-range bench follows every eighth ring edge as
+the divider counts it, because the nearest edge to each reference edge gave
+a false loss when the locked phase drifted past half a ring period.
