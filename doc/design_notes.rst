@@ -133,3 +133,17 @@ several periods to settle, so the bench extrapolates the settled period
 from the last ones. The lock-range bench follows every eighth ring edge as
 the divider counts it, because the nearest edge to each reference edge gave
 a false loss when the locked phase drifted past half a ring period.
+
+Lock raised on an unlocked ring
+-------------------------------
+
+At slow 1.32 V and fast 1.32 V the tracker raised ``lock`` after 54 and 62
+cycles while the ring ran 0.06% slow and 0.13% fast of eight times the
+reference, and at fast 0.9 V it raised ``lock`` at code 0 on a ring running
+nine periods a reference period. An unlocked ring slides its eighth edge
+through the sampling instant, so the four early-tap and four late-tap
+decisions of a window disagree and the dead band keeps the code. This is
+the hazard of design review R3 seen on the transistors. A window with
+mixed decisions must not count towards ``lock``; the fix belongs to the
+tracker and is the first attempt on ``multiply`` and ``lock_time`` at those
+points.

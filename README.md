@@ -22,7 +22,60 @@ free-running frequency on target in the background with a dead band.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: no block is drawn yet, so nothing
+comes from an extracted layout or from a model. Each names its run, a
+`signoff sim` of the named bench at the named point, made with the cells of
+this revision (the `lock` points with the tracker through d_cosim). The whole
+`signoff run` gives the same figures, since every seed is fixed.
+
+| row | limit | figure | run | status |
+|---|---|---|---|---|
+| multiply_typical | 7.999 to 8.001 | 7.999983 | `lock`, typical, 1.2 V | met |
+| multiply | 7.999 to 8.001 | 7.999999 at slow 0.9 V, 8.000000 at typical 1.32 V; 9 at typical and fast 0.9 V; 7.994884 at slow 1.32 V; 8.010150 at fast 1.32 V | `lock` | missed |
+| lock_time | 64 cycles | 38.3 at typical 1.2 V and slow 0.9 V, 46.3 at typical 1.32 V, 54.3 at slow 1.32 V, 62.3 at fast 1.32 V; no lock at typical 0.9 V | `lock` | missed |
+| code_after_lock | 1 LSB | 0 at every point run | `lock` | met where run |
+| period_deviation | 300 ps | 1105 ps at typical 1.2 V, 613 ps at slow 0.9 V, 646 ps at typical 1.32 V | `lock` | missed |
+| duty_low, duty_high | 45 to 55% | 47.2 to 52.7% at typical 1.2 V; 51.2 to 55.6% at slow 0.9 V; 43.2% low at fast 0.9 V | `lock` | missed at 0.9 V |
+| power | 300 uW | 197.6 uW | `lock`, typical, 1.2 V | met |
+| lock_range_below | 1.5% | 1.38% typical, 6.73% slow, 1.72% fast | `lockrange` | missed at typical |
+| lock_range_above | 1.5% | 3.79% typical, 3.11% slow, 2.77% fast | `lockrange` | met |
+| range_below | 3% | 27.9% at typical 1.2 V; -5.3% at typical 0.9 V; -14.7% at fast 0.9 V | `coderange`, nominal | missed at 0.9 V |
+| range_above | 3% | 65% or more at every point | `coderange`, nominal | met |
+| code_step | 0.6% | 0.42 to 0.82%, worst at fast 1.32 V | `coderange`, nominal | missed at 1.2 and 1.32 V |
+| dac_monotonic | 0 LSB | 0.555 LSB worst over 20 samples a corner | `dac`, 20 samples | met |
+| startup | 200 ns | 8.85 ns | `startup`, slow | met |
+| controller_reset | 0 | 0 unknown outputs | `controller` | met |
+| controller_bench | 0 | 0 failures, around a behavioural stand-in of the ring | `controller` | met |
+| jitter (stretch) | 10 ps | 6.3 ps typical, 1.0 ps slow, 11.5 ps fast, an estimate from `.noise` | `jitter` | printed |
+| model_agreement, model_lock, spur | | the model is not built | | pending |
+| flow rows | | the flow is not built | | pending |
+
+The free-running frequency at the settled code, printed by `lock` as
+`free_error_pct`, is -1.8% at typical 1.2 V. The DAC settles a code step
+(127 to 128, and 64 to 192) to 0.25 LSB in under 7.1 ns at the slow corner,
+within the 20 ns that `hold` gives.
+
+## CPU time
+
+One point of each bench, on one core of this machine:
+
+| bench | points in a whole run | CPU a point |
+|---|---|---|
+| `lock` | 7 | 27 min (slow 0.9 V) to 36 min (typical 1.2 V) |
+| `coderange` | 120 | 58 to 89 s |
+| `lockrange` | 3 | 327 to 412 s |
+| `dac` | 60 | 16 to 23 s |
+| `startup` | 1 | 40 s |
+| `jitter` | 3 | 15 to 18 s |
+| `controller` | 1 | a few seconds |
+
+A whole run with the two planted faults therefore takes about 7 CPU-hours,
+well over the 160 CPU-minutes that the plan allows. On eight cores it takes
+about an hour, and the seven `lock` points set its length. The `lock` point
+costs three times the planned 10 minutes because the circuit has 493 MOS
+devices rather than about 250, most of them in the standard cells of the
+divider and the comparator, and `coderange` costs four to six times its
+plan.
 
 ## Sign-off
 
