@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Birch-Lock was reviewed before any circuit was drawn. Each
+The plan of Birch-Lock was read for faults before any circuit was drawn. Each
 finding below has the failing case that was worked through by hand, its
 severity, the fix that the design carries, and the test or run that covers
 it. A run named as pending is not built yet and stands in ``signoff/pending``.
