@@ -30,8 +30,8 @@ this revision (the `lock` points with the tracker through d_cosim). The whole
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| multiply_typical | 7.999 to 8.001 | 7.999983 | `lock`, typical, 1.2 V | met |
-| multiply | 7.999 to 8.001 | 7.999999 at slow 0.9 V, 8.000000 at typical 1.32 V; 9 at typical and fast 0.9 V; 7.994884 at slow 1.32 V; 8.010150 at fast 1.32 V | `lock` | missed |
+| multiply_typical | 7.999 to 8.001 | 7.999978 | `lock`, typical, 1.2 V | met |
+| multiply | 7.999 to 8.001 | 7.999999 at slow 0.9 V, 8.000007 at typical 1.32 V; 9 at typical and fast 0.9 V; 7.994884 at slow 1.32 V; 8.010150 at fast 1.32 V | `lock` | missed |
 | lock_time | 64 cycles | 38.3 at typical 1.2 V and slow 0.9 V, 46.3 at typical 1.32 V, 54.3 at slow 1.32 V, 62.3 at fast 1.32 V; no lock at typical 0.9 V | `lock` | missed |
 | code_after_lock | 1 LSB | 0 at every point run | `lock` | met where run |
 | period_deviation | 300 ps | 1105 ps at typical 1.2 V, 613 ps at slow 0.9 V, 646 ps at typical 1.32 V | `lock` | missed |
