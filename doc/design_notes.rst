@@ -147,3 +147,13 @@ the hazard of design review R3 seen on the transistors. A window with
 mixed decisions must not count towards ``lock``; the fix belongs to the
 tracker and is the first attempt on ``multiply`` and ``lock_time`` at those
 points.
+
+Operating point of one mismatch sample
+--------------------------------------
+
+In the whole sign-off run, the free-running deck of ``coderange`` at the slow
+corner, 0.9 V, sample 8, found no operating point: gmin stepping, source
+stepping and the transient start all failed. The same deck converges with a
+1 Tohm shunt on every node, which moves no current that matters. The bench
+now runs a deck once more with ``rshunt=1e12`` when its operating point
+fails, and says so in its log.

@@ -113,15 +113,26 @@ def run(bench, name, text):
     folder = Path(os.environ["SIGNOFF_DIR"])
     (folder / f"{name}.sp").write_text(text)
     say(bench, f"running {name}.sp")
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log = (folder / f"{name}.log").read_text(errors="replace")
+    done, log = simulate(folder, name)
+
+    # Retry a failed operating point with a 1 Tohm shunt on every node, which some
+    # mismatch samples need to converge and which moves no current that matters.
+    if "operating point could not be simulated" in log:
+        say(bench, f"{name}: the operating point failed, running again with rshunt=1e12")
+        (folder / f"{name}.sp").write_text(text.replace("\n.control\n", "\n.option rshunt=1e12\n.control\n", 1))
+        done, log = simulate(folder, name)
     for bad in ("Error", "error:", "aborted", "Timestep too small", "doAnalyses", "singular matrix"):
         if bad in log:
             raise BenchError(f"{name}: ngspice reported '{bad}', see {name}.log")
     if done.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {done.returncode}, see {name}.log")
     return folder
+
+
+def simulate(folder, name):
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return done, (folder / f"{name}.log").read_text(errors="replace")
 
 
 def rising(path, vdd):

@@ -70,8 +70,9 @@ One point of each bench, on one core of this machine:
 | `controller` | 1 | a few seconds |
 
 A whole run with the two planted faults therefore takes about 7 CPU-hours,
-well over the 160 CPU-minutes that the plan allows. On eight cores it takes
-about an hour, and the seven `lock` points set its length. The `lock` point
+well over the 160 CPU-minutes that the plan allows. The whole run on a clean
+clone took 59 minutes for the specification rows and 5 minutes for the faults
+on eight cores, and the seven `lock` points set its length. The `lock` point
 costs three times the planned 10 minutes because the circuit has 493 MOS
 devices rather than about 250, most of them in the standard cells of the
 divider and the comparator, and `coderange` costs four to six times its
