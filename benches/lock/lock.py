@@ -116,7 +116,6 @@ def level_at(times, values, moment, threshold):
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    half = vdd / 2
     stop = RESET_END + CYCLES * REF_PERIOD
 
     # run the whole circuit with the tracker from reset
