@@ -3,9 +3,26 @@
 CONFIG := signoff/birch_lock.toml
 TRACKER := build/tracker/freq_tracker.vvp build/tracker/freq_tracker_model.spice
 
-.PHONY: all tracker sim test unit dcosim controller signoff clean
+# Python packages of the tests, in a virtual environment of the project's own
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := build/venv
+PACKAGES := pytest==9.2.0 numpy==2.4.6
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup tracker sim test unit dcosim controller signoff clean
 
 all: tracker
+
+# make the virtual environment
+setup: $(VENV)/installed
+
+$(VENV)/installed: Makefile
+	@test -n "$(SYSTEM_PYTHON)" || { echo "setup: python3 is missing"; exit 1; }
+	@echo "setup: installing $(PACKAGES) into $(VENV)"
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet $(PACKAGES)
+	touch $@
 
 # compile the tracker for d_cosim
 tracker: $(TRACKER)
@@ -14,15 +31,15 @@ $(TRACKER): rtl/freq_tracker.sv benches/lib/build_tracker.sh
 	bash benches/lib/build_tracker.sh
 
 # run the lock bench at the typical corner, 1.2 V
-sim: tracker
+sim: setup tracker
 	signoff sim $(CONFIG) lock --corner typical --at vdd=1.2
 
 # run the measurement and interpolation tests
-unit:
+unit: setup
 	python3 -m pytest -q tests benches
 
 # run the d_cosim known-answer and tracker sequence tests
-dcosim: tracker
+dcosim: setup tracker
 	bash tests/dcosim/run.sh
 
 # run the controller's reset test and bench
@@ -30,7 +47,7 @@ controller:
 	bash benches/controller/run.sh
 
 # run the whole sign-off
-signoff: tracker
+signoff: setup tracker
 	signoff run $(CONFIG)
 
 test: unit dcosim controller signoff

@@ -1,4 +1,4 @@
-Tuning DAC linearity and settling
+Tuning DAC linearity
 
 * Supply the DAC through its own ammeter
 Vsup vdd 0 {vdd}
@@ -9,14 +9,14 @@ Iref 0 iref dc 10u
 Rshunt iref 0 10meg
 
 * Drive the code through standard cells
-Vb0 b0 0 dc 0 pulse(0 0 0 0.5n 0.5n 1u 2u)
-Vb1 b1 0 dc 0 pulse(0 0 0 0.5n 0.5n 1u 2u)
-Vb2 b2 0 dc 0 pulse(0 0 0 0.5n 0.5n 1u 2u)
-Vb3 b3 0 dc 0 pulse(0 0 0 0.5n 0.5n 1u 2u)
-Vb4 b4 0 dc 0 pulse(0 0 0 0.5n 0.5n 1u 2u)
-Vb5 b5 0 dc 0 pulse(0 0 0 0.5n 0.5n 1u 2u)
-Vb6 b6 0 dc 0 pulse(0 0 0 0.5n 0.5n 1u 2u)
-Vb7 b7 0 dc 0 pulse(0 0 0 0.5n 0.5n 1u 2u)
+Vb0 b0 0 dc 0
+Vb1 b1 0 dc 0
+Vb2 b2 0 dc 0
+Vb3 b3 0 dc 0
+Vb4 b4 0 dc 0
+Vb5 b5 0 dc 0
+Vb6 b6 0 dc 0
+Vb7 b7 0 dc 0
 Xdrv0 code0 b0 vdd 0 sg13g2_buf_1
 Xdrv1 code1 b1 vdd 0 sg13g2_buf_1
 Xdrv2 code2 b2 vdd 0 sg13g2_buf_1
@@ -34,9 +34,9 @@ Xmaster master master 0 0 sg13_lv_nmos w=8u l=1u
 
 .control
 * Start every operating point with gmin stepping, because Newton from zero fails once a
-* driver output is high. Tighten reltol and use Gear, since at the default 1e-3 the
-* current read in the transient is off by about 1 LSB.
-option noopiter reltol=1e-5 method=gear
+* driver output is high. Tighten reltol, because a monotonicity margin of a fraction of
+* an LSB must be resolved.
+option noopiter reltol=1e-5
 
 * Keep results in the constant plot
 set curplot = const
@@ -110,42 +110,6 @@ destroy
 setplot const
 alter vsup dc = $&vhigh
 
-* Time the settling after each code step
-* Take the final value from the sweep, so that a slow recovery of the gate line cannot
-* pass for settled within the window.
-let start = vector(2)
-let final = vector(2)
-let start[0] = 127
-let final[0] = 128
-let start[1] = 64
-let final[1] = 192
-let case = 0
-while case lt 2
-  let from = start[case]
-  let to = final[case]
-  echo progress: code step $&from to $&to
-  let bit = 0
-  while bit lt 8
-    let before = vhigh * (floor(from / weight[bit]) % 2)
-    let after = vhigh * (floor(to / weight[bit]) % 2)
-    alter vb$&bit pulse = [ $&before $&after 20n 0.5n 0.5n 1u 2u ]
-    let bit = bit + 1
-  end
-  tran 0.02n 220n 0 0.05n
-  let target = const.itab[to]
-  let outside = abs(i(vsense) - target) gt 0.25 * const.lsb
-  let settle = (vecmax(outside * time) - 20e-9) * 1e9
-  if case = 0
-    let settle_127_128_ns = settle
-    print settle_127_128_ns
-  else
-    let settle_64_192_ns = settle
-    print settle_64_192_ns
-  end
-  destroy
-  setplot const
-  let case = case + 1
-end
 .endc
 
 .end

@@ -5,80 +5,248 @@ import os
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
 
 import freerun  # noqa: E402
 import interpolate  # noqa: E402
-from freerun import BenchError, say  # noqa: E402
+import testbench  # noqa: E402
 from measure.edges import EdgeError, read_waveform  # noqa: E402
+from testbench import BenchError, say  # noqa: E402
 
 BENCH = "coderange"
 RUN_PERIODS = 10
+STEP = 25e-12
+
+# The DAC current at every code is the sum of the base's and its bits' currents,
+# each taken from an operating point with that bit alone, because a sweep of all
+# 256 codes costs 25 s here with the ring's devices in the netlist. Code 255 is
+# taken as well, and its sum must agree within SUM_ERROR_LSB. At typical 1.2 V
+# the sum of every code agreed with a full sweep within 0.0034 LSB.
+BIT_POINTS = [0] + [1 << bit for bit in range(8)]
+SUM_ERROR_LSB = 0.25
+
+# Exponent of frequency against current assumed when the run of code 0 is sized.
+# A ring with a higher exponent gets the longer run of the settling check.
+SIZING_EXPONENT = 1.4
+
+# The DAC sweep and the free-running runs share one netlist, so that every device
+# of a mismatch sample gets the same draw in both. The ring runs on a supply of its
+# own, which the sweep holds at 0 V: a held ring fights the injection switch in its
+# latches and the sweep then needs several times the iterations, while the DAC's DC
+# load is the master diode alone, which needs no supply.
+#
+# The free-running ring carries the loads of the whole top on its taps: the
+# divider's input stage with its counting inverter on p4 and n4, the output
+# buffer's input stage with its latch on p2 and n2, and the switch driven through
+# the pulse generator's hold gate. The replica stages of the pulse generator and
+# the rest of the logic do not move the ring's period.
+CORE = f"""
+.subckt freerun_core iref code0 code1 code2 code3 code4 code5 code6 code7 hold itune_dac itune vdd vring vss
+xdac iref code0 code1 code2 code3 code4 code5 code6 code7 itune_dac vdd vss tune_dac
+xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 vring vss ring_core
+
+* switch gate through the pulse generator's hold gate, pulse input idle
+xholdinv hold_b hold vring vss sg13g2_inv_1
+xinjgate inj vring hold_b vring vss sg13g2_nand2_1
+
+* divider input stage
+xibp cnt_b p4 vring vring sg13_lv_pmos w=1.2u l=0.13u
+xibn cnt_b p4 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xidp dummy_b n4 vring vring sg13_lv_pmos w=1.2u l=0.13u
+xidn dummy_b n4 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xic cnt_clk cnt_b vring vss sg13g2_inv_1
+
+* output buffer input stage and its latch
+xpp sp_b p2 vring vring sg13_lv_pmos w=1.2u l=0.13u
+xpn sp_b p2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnp sn_b n2 vring vring sg13_lv_pmos w=1.2u l=0.13u
+xnn sn_b n2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xs1 set_q sp_b set_qb vring vss sg13g2_nand2_1
+xs2 set_qb sn_b set_q vring vss sg13g2_nand2_1
+.ends freerun_core
+"""
 
 
 def bit_source(bit, vdd):
-    # Round the swept value before taking the bit, so that 127.9999 reads as 128
-    code = "(v(sweep) + 0.5)"
-    return (f"bcode{bit} code_src{bit} 0 v = {vdd} * (floor({code} / {2 ** bit}) "
-            f"- 2 * floor({code} / {2 ** (bit + 1)}))")
+    # Point 0 is code 0, point k + 1 sets bit k alone and the last point is code 255
+    return (f"bcode{bit} code{bit}_src 0 v = {vdd} * ((abs(v(sweep) - {bit + 1}) < 0.5) "
+            f"+ (v(sweep) > {len(BIT_POINTS) - 0.5}))")
 
 
-def dac_currents(vdd):
-    """Return the DAC output current into the ring's master at every code."""
+def netlist(vdd):
     bits = "\n".join(bit_source(bit, vdd) for bit in range(8))
-    drivers = "\n".join(f"xcodebuf{bit} code{bit} code_src{bit} vdd 0 sg13g2_buf_1" for bit in range(8))
-    body = f"""
+    drivers = "\n".join(f"xcode{bit}buf code{bit} code{bit}_src vdd 0 sg13g2_buf_1" for bit in range(8))
+    return f"""
+* supplies, the ring's apart
 vdd vdd 0 {vdd}
-
-* bias current sunk into the IP, with its source's 10 Mohm shunt
-iiref 0 iref 10u
-rshunt iref 0 10meg
-
+vring vring 0 0
+{testbench.bias()}
 * code from one swept source through standard-cell drivers
 vsweep sweep 0 0
 {bits}
 {drivers}
 
-* DAC into the ring's master, current read between them
-xdac iref code0 code1 code2 code3 code4 code5 code6 code7 itune_dac vdd 0 tune_dac
-vsense itune_dac itune 0
+* hold, released after 1 ns, through a standard-cell driver
+vhold hold_src 0 {freerun.hold_release(vdd)}
+xholdbuf hold hold_src vring 0 sg13g2_buf_1
+{CORE}
+xdut iref code0 code1 code2 code3 code4 code5 code6 code7 hold itune_dac itune vdd vring 0 freerun_core
 
-* Leave the ring stages unpowered. A held ring fights the injection switch in its
-* latches and the sweep then needs several times the iterations, while the DAC's
-* DC load is the master diode alone, which needs no supply.
-xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 0 0 ring_core
-vinj inj 0 0
+* DAC current read between the DAC and the ring's master
+vsense itune_dac itune 0
+.option method=gear reltol=1e-3
 """
-    control = """dc vsweep 0 255 1
-wrdata dac.txt i(vsense)"""
-    folder = freerun.run(BENCH, "dac", freerun.deck("Birch-Lock DAC current at every code", body, control))
+
+
+def point(code):
+    """Return the swept point that sets a code: 0, a single bit, or 255."""
+    if code == 255:
+        return len(BIT_POINTS)
+    return BIT_POINTS.index(code)
+
+
+def free_run(code, stop):
+    probe = testbench.COUNTED_PROBE
+    return f"""alter vsweep dc = {point(code)}
+tran 10p {stop} 0 {STEP:.4g}
+wrdata free{code}.txt {probe} i(vsense) v(itune)
+destroy"""
+
+
+def first_control(vdd):
+    """Return the sweep, then code 128, then the end codes sized from code 128's period."""
+    half = vdd / 2
+    low, middle, high = interpolate.MEASURED_CODES
+    return f"""save {testbench.COUNTED_PROBE} i(vsense) v(itune)
+setplot const
+let current_low = 0
+let current_middle = 0
+let current_high = 0
+let period = 0
+let stop_high = 0
+let stop_low = 0
+
+echo progress: DAC current at code 0, at each bit alone and at code 255, ring unpowered
+dc vsweep 0 {len(BIT_POINTS)} 1
+wrdata dac.txt i(vsense) v(itune)
+let const.current_low = i(vsense)[0]
+let const.current_middle = i(vsense)[8]
+let const.current_high = i(vsense)[{len(BIT_POINTS)}]
+destroy
+
+echo progress: free-running ring at code {middle}
+alter vring dc = {vdd}
+alter vsweep dc = {point(middle)}
+tran 10p {freerun.FIRST_STOP:.4g} 0 {STEP:.4g}
+wrdata free{middle}.txt {testbench.COUNTED_PROBE} i(vsense) v(itune)
+meas tran edge_a when {testbench.COUNTED_PROBE}={half} rise=3
+meas tran edge_b when {testbench.COUNTED_PROBE}={half} rise=5
+let const.period = (edge_b - edge_a) / 2
+destroy
+setplot const
+
+let stop_high = {freerun.HOLD_RELEASE:.4g} + {RUN_PERIODS} * period * current_middle / current_high
+let stop_low = {freerun.HOLD_RELEASE:.4g} + {RUN_PERIODS} * period * (current_middle / current_low) ^ {SIZING_EXPONENT}
+echo stop_high $&stop_high
+echo stop_low $&stop_low
+echo progress: free-running ring at codes {high} and {low}
+{free_run(high, "$&stop_high")}
+{free_run(low, "$&stop_low")}"""
+
+
+def rerun_control(vdd, stops):
+    """Return the free-running runs alone, for codes that had not settled."""
+    runs = "\n".join(free_run(code, f"{stop:.4g}") for code, stop in stops.items())
+    return f"""save {testbench.COUNTED_PROBE} i(vsense) v(itune)
+alter vring dc = {vdd}
+{runs}"""
+
+
+def read_columns(path, count):
     try:
-        codes, currents = read_waveform(folder / "dac.txt")
+        return [read_waveform(path, column=index) for index in range(1, count + 1)]
     except EdgeError as error:
         raise BenchError(str(error)) from None
-    if [round(code) for code in codes] != list(range(256)):
-        raise BenchError(f"dac.txt: {len(codes)} rows, codes 0 to 255 in order expected")
-    return currents
+
+
+def dac_currents(path):
+    """Return the DAC current and the itune voltage at every code, summed from the bits."""
+    (points, measured), (_, volts) = read_columns(path, 2)
+    if [round(point) for point in points] != list(range(len(BIT_POINTS) + 1)):
+        raise BenchError(f"{path.name}: {len(points)} rows, points 0 to {len(BIT_POINTS)} in order expected")
+    base = measured[0]
+    weights = [current - base for current in measured[1:len(BIT_POINTS)]]
+    currents = [base + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in range(256)]
+    lsb = (measured[-1] - base) / 255
+    error = (currents[255] - measured[-1]) / lsb
+    say(BENCH, f"code 255 measured {measured[-1] * 1e6:.4f} uA, summed from the bits {error:+.4f} LSB from it")
+    if abs(error) > SUM_ERROR_LSB:
+        raise BenchError(f"the bits' currents sum to code 255 within {error:+.4f} LSB, "
+                         f"beyond {SUM_ERROR_LSB} LSB, so the sum stands for no sweep")
+    return currents, {0: volts[0], 128: volts[8], 255: volts[-1]}
+
+
+def stop_times(log):
+    """Return the stops that the first run chose for the end codes."""
+    stops = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("stop_high", "stop_low"):
+            stops[fields[0]] = float(fields[1])
+    if len(stops) != 2:
+        raise BenchError("the run printed no stop times for the end codes")
+    low, _, high = interpolate.MEASURED_CODES
+    return {high: stops["stop_high"], low: stops["stop_low"]}
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
+    low, middle, high = interpolate.MEASURED_CODES
+    body = netlist(vdd)
+    title = "Birch-Lock DAC current at every code and free-running ring at three codes"
 
-    # Sweep the DAC
-    currents = dac_currents(vdd)
+    # Sweep the DAC and run the three codes
+    folder = testbench.run(BENCH, "coderange", testbench.deck(title, body, first_control(vdd), options=None))
+    currents, volts = dac_currents(folder / "dac.txt")
     say(BENCH, f"DAC current {currents[0] * 1e6:.4f} uA at code 0, {currents[128] * 1e6:.4f} uA at 128, "
                f"{currents[255] * 1e6:.4f} uA at 255")
+    stops = {middle: freerun.FIRST_STOP}
+    stops.update(stop_times((folder / "coderange.log").read_text(errors="replace")))
 
-    # Run code 128, then each end code for about ten of its own periods
-    low, middle, high = interpolate.MEASURED_CODES
-    measured = {middle: freerun.free_running(BENCH, f"free{middle}", vdd, middle)}
-    stop = freerun.HOLD_RELEASE + RUN_PERIODS / measured[middle]
-    measured[high] = freerun.free_running(BENCH, f"free{high}", vdd, high, stop=stop)
-    _, exponent = interpolate.power_law(currents[middle], measured[middle], currents[high], measured[high])
-    expected = measured[middle] * (currents[low] / currents[middle]) ** exponent
-    stop = freerun.HOLD_RELEASE + RUN_PERIODS / expected
-    measured[low] = freerun.free_running(BENCH, f"free{low}", vdd, low, stop=stop)
+    # Take each settled period, and run again longer where the ring had not settled
+    measured = {}
+    for attempt in range(freerun.RUNS):
+        unsettled = {}
+        for code in (middle, high, low):
+            if code in measured:
+                continue
+            name = f"free{code}"
+            edges = freerun.rising(folder / f"{name}.txt", vdd)
+            periods = freerun.periods_after_release(name, edges)
+            period = freerun.settled_period(periods)
+            if period is None:
+                unsettled[code] = stops[code] * freerun.LONGER
+                say(BENCH, f"{name}: the last periods have not settled, rerunning to {unsettled[code] * 1e9:.1f} ns")
+            else:
+                measured[code] = freerun.report(BENCH, name, code, period, periods)
+        if not unsettled:
+            break
+        stops.update(unsettled)
+        folder = testbench.run(BENCH, f"coderange_rerun{attempt + 1}",
+                               testbench.deck(title, body, rerun_control(vdd, unsettled), options=None))
+    else:
+        raise BenchError(f"the ring has not settled at codes {sorted(unsettled)} in {freerun.RUNS} runs")
+
+    # Check that the sweep and the run of code 128 saw the same DAC
+    columns = read_columns(folder / f"free{middle}.txt", 3)
+    times, _ = columns[0]
+    _, tran_volts = columns[2]
+    late = [volt for time, volt in zip(times, tran_volts) if time > stops[middle] - 10e-9]
+    say(BENCH, f"itune at code {middle}: {volts[middle] * 1e3:.3f} mV in the sweep, "
+               f"{sum(late) / len(late) * 1e3:.3f} mV averaged over the last 10 ns of its run")
 
     # Interpolate every code
     frequencies, lower, upper = interpolate.frequencies(currents, measured)

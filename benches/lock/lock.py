@@ -2,107 +2,50 @@
 """Whole-circuit lock bench"""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
 
+import testbench  # noqa: E402
 from measure.edges import EdgeError, crossings, figures, read_waveform  # noqa: E402
 
-REF_PERIOD = 40e-9
+REF_PERIOD = testbench.REF_PERIOD
 RESET_END = 100e-9
-CYCLES = 84
-TARGET_HZ = 200e6
+TARGET_HZ = testbench.TARGET_HZ
+BENCH = "lock"
+
+# Stop a fixed number of reference cycles after lock rises, and end a run that
+# never locks that many cycles past the lock-time limit
+LOCK_LIMIT = 64
+AFTER_LOCK = 24
+MARGIN = 5e-9
+CYCLES = LOCK_LIMIT + AFTER_LOCK
+
 VECTORS = ["v(clk_out)", "v(ref_clk)", "v(lock)", "v(hold)", "i(vdd)"] + [f"v(code{bit})" for bit in range(8)]
 
 
 def say(text):
-    print(f"lock: {text}", flush=True)
+    testbench.say(BENCH, text)
 
 
 def fail(text):
-    print(f"lock: error: {text}", file=sys.stderr, flush=True)
+    print(f"{BENCH}: error: {text}", file=sys.stderr, flush=True)
     sys.exit(1)
 
 
 def instruments(vdd):
-    return f"""
-* supplies: the IP, the tracker's drivers and the serialiser load apart
-vdd vdd 0 {vdd}
-vdig vdig 0 {vdd}
-vload vload 0 {vdd}
-
-* reference through 50 ohm with 0.5 ns edges
-vref ref_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 19.5n 40n)
-rref ref_src ref_in 50
-
-* bias current sunk into the IP, with its source's 10 Mohm shunt
-iiref 0 iref 10u
-rshunt iref 0 10meg
-
-* eight clock pins and 20 fF of wire on each output
-xclkload1 clk_y1 clk_out vload 0 sg13g2_inv_1
-xclkload2 clk_y2 clk_out vload 0 sg13g2_inv_1
-xclkload3 clk_y3 clk_out vload 0 sg13g2_inv_1
-xclkload4 clk_y4 clk_out vload 0 sg13g2_inv_1
-xclkload5 clk_y5 clk_out vload 0 sg13g2_inv_1
-xclkload6 clk_y6 clk_out vload 0 sg13g2_inv_1
-xclkload7 clk_y7 clk_out vload 0 sg13g2_inv_1
-xclkload8 clk_y8 clk_out vload 0 sg13g2_inv_1
-cclkwire clk_out 0 20f
-xwordload1 word_y1 word_clk vload 0 sg13g2_inv_1
-xwordload2 word_y2 word_clk vload 0 sg13g2_inv_1
-xwordload3 word_y3 word_clk vload 0 sg13g2_inv_1
-xwordload4 word_y4 word_clk vload 0 sg13g2_inv_1
-xwordload5 word_y5 word_clk vload 0 sg13g2_inv_1
-xwordload6 word_y6 word_clk vload 0 sg13g2_inv_1
-xwordload7 word_y7 word_clk vload 0 sg13g2_inv_1
-xwordload8 word_y8 word_clk vload 0 sg13g2_inv_1
-cwordwire word_clk 0 20f
-
-xdut ref_in iref code0 code1 code2 code3 code4 code5 code6 code7 inj_en hold tap_sel0 tap_sel1
-+ ref_clk early clk_out word_clk vdd 0 birch_lock
-"""
+    return (testbench.supplies(vdd, digital=True) + testbench.reference(testbench.reference_clock(vdd))
+            + testbench.bias() + testbench.loads() + testbench.top())
 
 
-def deck(title, body, analysis, vectors, wave):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    return f"""{title}
-.include {header}
-.include {netlist}
-.include {ROOT}/cells/birch_lock.spice
-{body}
-.option method=gear reltol=1e-3
-.control
-set numdgt=12
-{analysis}
-wrdata {wave} {' '.join(vectors)}
-.endc
-.end
-"""
-
-
-def run(name, text):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    (folder / f"{name}.sp").write_text(text)
-    say(f"running {name}.sp")
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    # A failed co-simulation load only warns, so catch it here. The Icarus shim reports a
-    # time reversal whenever ngspice rejects a step after an event, which is counted instead.
-    reversals = text.count("time reversal")
-    for bad in ("mismatched", "Unable to open", "Error", "error:", "aborted", "Timestep too small"):
-        if bad in text.replace("Error: time reversal", "time reversal"):
-            fail(f"{name}: ngspice reported '{bad}', see {name}.log")
-    if reversals:
-        say(f"{name}: the Icarus shim saw {reversals} time reversals after rejected steps")
-    if done.returncode != 0:
-        fail(f"{name}: ngspice exited with {done.returncode}")
-    return folder
+def run(name, title, body, control):
+    try:
+        return testbench.run(BENCH, name, testbench.deck(title, body, control))
+    except testbench.BenchError as error:
+        fail(str(error))
 
 
 def rising(times, values, threshold):
@@ -126,13 +69,39 @@ vfreeze freeze 0 0
 xtracker ref_clk early rst_n freeze code0 code1 code2 code3 code4 code5 code6 code7
 + inj_en hold tap_sel0 tap_sel1 lock vdig 0 freq_tracker_dig
 """
-    folder = run("lock", deck("Birch-Lock lock bench", instruments(vdd) + tracker,
-                              f"tran 10p {stop:.4g} 0 25p", VECTORS, "lock.txt"))
-    settled = analyse(folder / "lock.txt", VECTORS, vdd, stop)
+    folder = run("lock", "Birch-Lock lock bench", instruments(vdd) + tracker + timer(stop), lock_control(vdd, stop))
+    settled = analyse(folder / "lock.txt", VECTORS, vdd)
     free_running(settled, vdd)
 
 
-def analyse(wave, vectors, vdd, stop):
+def timer(stop):
+    # Arm the stop on lock only after reset, because the tracker's outputs start unknown
+    return f"""
+* time in volts, and lock once reset is over, for the stop
+vtimer timer 0 pwl(0 0 {stop:.4g} {stop:.4g})
+blockarmed lock_armed 0 v = v(lock) * u(v(timer) - {RESET_END:.4g})
+"""
+
+
+def lock_control(vdd, stop):
+    """Return a transient that stops once lock has held for AFTER_LOCK reference cycles."""
+    after = AFTER_LOCK * REF_PERIOD + MARGIN
+    return f"""set xtrtol=7
+save {' '.join(VECTORS)} v(timer) v(lock_armed)
+stop when v(lock_armed) > {vdd / 2}
+tran 10p {stop:.4g} 0 25p
+let now = v(timer)[length(v(timer)) - 1]
+if now < {stop - 1e-9:.4g}
+  echo progress: lock at $&now s, running {AFTER_LOCK} cycles more
+  delete all
+  let until = now + {after:.4g}
+  stop when v(timer) > $&until
+  resume
+end
+wrdata lock.txt {' '.join(VECTORS)}"""
+
+
+def analyse(wave, vectors, vdd):
     half = vdd / 2
     try:
         columns = {name: read_waveform(wave, column=index + 1) for index, name in enumerate(vectors)}
@@ -163,8 +132,8 @@ def analyse(wave, vectors, vdd, stop):
         lock_cycles = (locked_at - RESET_END) / REF_PERIOD
     else:
         # judge the last cycles anyway, and report no lock as one cycle past the run
-        say(f"no lock in {CYCLES} cycles, so the figures below cover the last 24 cycles")
-        locked_at = stop - 24 * REF_PERIOD
+        say(f"no lock in {CYCLES} cycles, so the figures below cover the last {AFTER_LOCK} cycles")
+        locked_at = times[-1] - AFTER_LOCK * REF_PERIOD
         lock_cycles = CYCLES + 1
     say(f"lock at {locked_at * 1e9:.1f} ns; codes at each reference edge: {[code for _, code in codes]}")
 
@@ -214,8 +183,10 @@ vhold hold 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 vtap0 tap_sel0 0 {vdd}
 vtap1 tap_sel1 0 0
 """
-    folder = run("free", deck("Birch-Lock free-running check", instruments(vdd) + free,
-                              "tran 10p 150n 0 25p", ["v(clk_out)"], "free.txt"))
+    control = """save v(clk_out)
+tran 10p 150n 0 25p
+wrdata free.txt v(clk_out)"""
+    folder = run("free", "Birch-Lock free-running check", instruments(vdd) + free, control)
     free_times, free_values = read_waveform(folder / "free.txt")
     free_edges = [time for time in rising(free_times, free_values, half) if time > 60e-9]
     if len(free_edges) < 3:

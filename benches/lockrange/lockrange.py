@@ -24,13 +24,12 @@ SEARCH_RUNS = 3
 RUN_PERIODS = 10
 F0_PERIODS = 25
 
-# Reference periods held before each ramp, then the ramp, and the coarser ramp
-# beyond it that runs only where the ring held its phase to the first ramp's end
+# Reference periods held before each ramp, then one ramp each side, at 0.17 % a
+# reference period. A ring that holds its phase to the end of a ramp reports the
+# ramp's reach as a lower bound, which is over twice the 1.5 % it must reach.
 LEAD = 5
-RAMP = 30
-REACH = 0.05
-FURTHER_RAMP = 15
-FURTHER = 0.10
+RAMP = 24
+REACH = 0.04
 
 # Limit the time step to 50 ps, at half the cost of 25 ps. The ring then runs about
 # 0.6 % slow, but f0 is found with the same limit, so the offsets keep their size.
@@ -67,9 +66,10 @@ xdut ref_in iref code0 code1 code2 code3 code4 code5 code6 code7 inj_en hold vdd
 
 def simulate(name, title, vdd, code, reference, inj_en, stop):
     body = core(vdd, code, reference, inj_en, freerun.hold_release(vdd)) + "\n.option method=gear reltol=1e-3\n"
-    control = f"""save v(xdut.p4)
+    probe = freerun.testbench.COUNTED_PROBE
+    control = f"""save {probe}
 tran 10p {stop:.4g} 0 {STEP:.4g}
-wrdata {name}.txt v(xdut.p4)"""
+wrdata {name}.txt {probe}"""
     folder = freerun.run(BENCH, name, freerun.deck(title, body, control))
     return [time for time in freerun.rising(folder / f"{name}.txt", vdd) if time > freerun.HOLD_RELEASE]
 
@@ -167,17 +167,9 @@ def lock_limit(vdd, code, f0, side):
     """Return the size of the last reference offset, in %, at which the ring held its phase."""
     name = "below" if side < 0 else "above"
     held, lost = ramp(name, vdd, code, f0, 0, side * REACH, RAMP)
-    if lost is not None:
-        return abs(held)
-
-    # Ramp on from where the first ramp ended, locking afresh there
-    further, lost = ramp(f"{name}_further", vdd, code, f0, side * REACH, side * FURTHER, FURTHER_RAMP)
-    if lost == LEAD + 1:
-        say(BENCH, f"{name}: the ring did not lock afresh at {held:+.3f} %, so {abs(held):.3f} % is a lower bound")
-        return abs(held)
     if lost is None:
-        say(BENCH, f"{name}: {abs(further):.3f} % is a lower bound, the ramp must reach further")
-    return abs(further)
+        say(BENCH, f"{name}: {abs(held):.3f} % is a lower bound")
+    return abs(held)
 
 
 def main():
