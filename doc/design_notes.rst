@@ -157,3 +157,117 @@ stepping and the transient start all failed. The same deck converges with a
 1 Tohm shunt on every node, which moves no current that matters. The bench
 now runs a deck once more with ``rshunt=1e12`` when its operating point
 fails, and says so in its log.
+
+Divider flip-flops
+------------------
+
+The divider's four ``sg13g2_dfrbp_1`` (34 devices each) switch at the
+ring's rate in every lock run, and they made the divider 196 of the whole
+circuit's 613 devices. They are replaced by ``count_flop``, a rising-edge
+single-phase flip-flop of 17 devices with the same ports and an active-low
+reset, which cuts the precharge and pulls the evaluated node low, so that
+``q`` is low while ``hold`` is on. Its three stages keep their state on gate
+charge for at most half a ring period while the ring runs, and under reset
+while it is stopped. The divider now has 128 devices.
+
+A deck of its own drove both dividers with a 200 MHz clock through
+2 kohm and 5 fF, released ``hold`` at 10 ns, cleared the flag at 80 ns and
+held again in the middle of a count at 140 ns. Both dividers set the flag on
+the eighth edge after each release and again eight edges after the clear,
+and both drive ``word_clk`` on the same edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - flag after the counted edge, ``count_flop``
+     - flag after the counted edge, ``sg13g2_dfrbp_1``
+     - ``word_clk`` rise, ``count_flop`` / ``sg13g2_dfrbp_1``
+   * - slow, 0.9 V, -20 C
+     - 617 ps
+     - 964 ps
+     - 1103 / 1378 ps
+   * - typical, 1.2 V
+     - 240 ps
+     - 345 ps
+     - 414 / 499 ps
+
+The comparator's clock path contains a copy of the flag flip-flop, so that
+copy must be the same cell. Until it is, the flag arrives 105 ps (typical)
+to 347 ps (slow) earlier against the copy than the thresholds were set for.
+At typical 1.2 V the lock bench gave the same search, lock at 38.26 cycles
+and code 55 as with the standard cell, ratio 8.000017 and 181.2 uW (from
+197.6 uW).
+
+Code-range DAC currents from the bits
+-------------------------------------
+
+The DAC sweep and the free-running runs of one mismatch sample must see
+the same draw, which the kit makes per device in netlist order, so both now
+run in one deck on one netlist. A DC sweep of all 256 codes in that netlist
+cost 30 s at typical 1.2 V against 14 s for the DAC alone: the unpowered
+ring's devices raise the cost of every iteration, and 15 codes fell back to
+gmin stepping. A 1 Tohm node shunt, a powered and held ring, a powered free
+ring and a ring supply of 0.3 V were each slower. The bench therefore takes
+operating points at code 0, at each bit alone and at code 255 (ten points
+in one sweep) and sums the bits. At typical 1.2 V the sums agreed with the
+full sweep within 0.0034 LSB at every code and gave the same largest step
+(0.6051%). The bench checks the sum at code 255 against its own point and
+fails beyond 0.25 LSB. In the same deck ``itune`` at code 128 read
+311.715 mV in the sweep and 311.746 mV averaged over the last 10 ns of the
+free-running run.
+
+Stopping the lock run after lock
+--------------------------------
+
+The lock run stops on ``lock`` with an ngspice stop condition, then resumes
+for 24 reference cycles. A met stop condition ends its analysis with a
+``doAnalyses`` line in the log (once as "Too many iterations without
+convergence"), so the runner drops one such line for each met condition
+before it searches the log for errors. The condition is armed only after
+reset, because the tracker's outputs start unknown.
+
+Period deviation at a converged step
+------------------------------------
+
+Gear at a long maximum step damps the period-to-period alternation of the
+injected cycle, so the period deviation and duty read with it depend on the
+step. The test below ran the whole circuit at typical 1.2 V with the code
+held at 55 (the settled code of the lock run) through the tracker's output
+drivers, injection on and ``hold`` released at 30 ns, for 330 ns. The
+figures cover the three reference periods from 170 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - integration, maximum step
+     - ``period_pp_ps``
+     - ``duty_min_pct``
+     - ``duty_max_pct``
+     - CPU for 330 ns
+   * - Gear, 25 ps
+     - 1142.0
+     - 46.955
+     - 52.696
+     - 231 s
+   * - Gear, 10 ps
+     - 1112.6
+     - 47.161
+     - 52.672
+     - 464 s
+   * - Gear, 5 ps
+     - 1070.5
+     - 47.389
+     - 52.684
+     - about 900 s
+   * - trapezoidal, 25 ps
+     - 1072.6
+     - 47.346
+     - 52.697
+     - 196 s
+
+Gear approaches the trapezoidal figure as its step shrinks, and the
+trapezoidal rule at 25 ps, which does not damp the alternation, agrees with
+Gear at 5 ps within 2.1 ps on the period deviation and 0.05 points on duty,
+for less CPU than Gear at 25 ps. The lock run therefore uses the trapezoidal
+rule.

@@ -110,7 +110,10 @@ def hold_release(vdd, release=1e-9):
     return f"pwl(0 {vdd} {release:.4g} {vdd} {release + EDGE:.4g} 0)"
 
 
-def deck(title, body, control, options="method=gear reltol=1e-3"):
+GEAR = "method=gear reltol=1e-3"
+
+
+def deck(title, body, control, options=GEAR):
     """Return a deck on the sign-off models and cells, with the top included."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]

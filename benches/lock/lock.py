@@ -20,9 +20,14 @@ BENCH = "lock"
 # Stop a fixed number of reference cycles after lock rises, and end a run that
 # never locks that many cycles past the lock-time limit
 LOCK_LIMIT = 64
-AFTER_LOCK = 24
+AFTER_LOCK = 16
 MARGIN = 5e-9
 CYCLES = LOCK_LIMIT + AFTER_LOCK
+
+# Gear at a 25 ps step damps the alternation of the injected cycle's period and
+# read the period deviation 70 ps off, while the trapezoidal rule at the same step
+# agreed with Gear at 5 ps within 2 ps (see the design notes)
+TRAPEZOIDAL = "method=trap reltol=1e-3"
 
 VECTORS = ["v(clk_out)", "v(ref_clk)", "v(lock)", "v(hold)", "i(vdd)"] + [f"v(code{bit})" for bit in range(8)]
 
@@ -41,9 +46,9 @@ def instruments(vdd):
             + testbench.bias() + testbench.loads() + testbench.top())
 
 
-def run(name, title, body, control):
+def run(name, title, body, control, options=testbench.GEAR):
     try:
-        return testbench.run(BENCH, name, testbench.deck(title, body, control))
+        return testbench.run(BENCH, name, testbench.deck(title, body, control, options))
     except testbench.BenchError as error:
         fail(str(error))
 
@@ -69,7 +74,8 @@ vfreeze freeze 0 0
 xtracker ref_clk early rst_n freeze code0 code1 code2 code3 code4 code5 code6 code7
 + inj_en hold tap_sel0 tap_sel1 lock vdig 0 freq_tracker_dig
 """
-    folder = run("lock", "Birch-Lock lock bench", instruments(vdd) + tracker + timer(stop), lock_control(vdd, stop))
+    folder = run("lock", "Birch-Lock lock bench", instruments(vdd) + tracker + timer(stop), lock_control(vdd, stop),
+                 TRAPEZOIDAL)
     settled = analyse(folder / "lock.txt", VECTORS, vdd)
     free_running(settled, vdd)
 
