@@ -269,5 +269,16 @@ figures cover the three reference periods from 170 ns.
 Gear approaches the trapezoidal figure as its step shrinks, and the
 trapezoidal rule at 25 ps, which does not damp the alternation, agrees with
 Gear at 5 ps within 2.1 ps on the period deviation and 0.05 points on duty,
-for less CPU than Gear at 25 ps. The lock run therefore uses the trapezoidal
-rule.
+for less CPU than Gear at 25 ps.
+
+The whole lock run with the trapezoidal rule stopped at 650 ns, during the
+search, with "Timestep too small" on the branch of the load supply. The
+tracked run therefore stays on Gear for the lock time, the codes, the ratio
+and the power, and the lock bench takes period deviation and duty from a run
+of their own: the whole circuit at the settled code through the tracker's
+drivers, injection on, ``hold`` released at 30 ns, the code one LSB up on
+the falling reference edge at 190 ns and back at 270 ns, with the
+trapezoidal rule at 25 ps. The figures cover the three reference periods
+from 170 ns, so both moves are inside. At typical 1.2 V and code 55 this run
+gave 1027.7 ps and 47.62 to 52.70% in 226 CPU-seconds. The Gear figure of the
+tracked run over its 21 periods after lock was 1098.6 ps.

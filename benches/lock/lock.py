@@ -25,9 +25,17 @@ MARGIN = 5e-9
 CYCLES = LOCK_LIMIT + AFTER_LOCK
 
 # Gear at a 25 ps step damps the alternation of the injected cycle's period and
-# read the period deviation 70 ps off, while the trapezoidal rule at the same step
-# agreed with Gear at 5 ps within 2 ps (see the design notes)
-TRAPEZOIDAL = "method=trap reltol=1e-3"
+# read the period deviation 70 ps high, while the trapezoidal rule at the same step
+# agreed with Gear at 5 ps within 2 ps. The trapezoidal rule stalled in the search
+# of the tracked run, so period and duty come from a run of their own at the
+# settled code, with the code moved by one LSB and back inside the window.
+WINDOW_METHOD = "method=trap reltol=1e-3"
+WINDOW_STOP = 330e-9
+WINDOW_STEP = 25e-12
+WINDOW_START = 170e-9
+WINDOW_PERIODS = 3
+MOVE_UP = 190e-9
+MOVE_BACK = 270e-9
 
 VECTORS = ["v(clk_out)", "v(ref_clk)", "v(lock)", "v(hold)", "i(vdd)"] + [f"v(code{bit})" for bit in range(8)]
 
@@ -74,10 +82,58 @@ vfreeze freeze 0 0
 xtracker ref_clk early rst_n freeze code0 code1 code2 code3 code4 code5 code6 code7
 + inj_en hold tap_sel0 tap_sel1 lock vdig 0 freq_tracker_dig
 """
-    folder = run("lock", "Birch-Lock lock bench", instruments(vdd) + tracker + timer(stop), lock_control(vdd, stop),
-                 TRAPEZOIDAL)
+    folder = run("lock", "Birch-Lock lock bench", instruments(vdd) + tracker + timer(stop), lock_control(vdd, stop))
     settled = analyse(folder / "lock.txt", VECTORS, vdd)
+    window(settled, vdd)
     free_running(settled, vdd)
+
+
+def moved_code(vdd, settled):
+    """Return code sources that move one LSB from the settled code and back on falling reference edges."""
+    moved = settled + 1 if settled < 255 else settled - 1
+    text = "* code moved by one LSB and back through the tracker's drivers\n"
+    for bit in range(8):
+        before = vdd if settled >> bit & 1 else 0
+        after = vdd if moved >> bit & 1 else 0
+        value = (f"pwl(0 {before} {MOVE_UP:.4g} {before} {MOVE_UP + 50e-12:.4g} {after} "
+                 f"{MOVE_BACK:.4g} {after} {MOVE_BACK + 50e-12:.4g} {before})")
+        text += testbench.driven(f"code{bit}", value)
+    return text, moved
+
+
+def window(settled, vdd):
+    """Print period deviation and duty of the locked ring at the settled code, with a 1-LSB move."""
+    half = vdd / 2
+    codes, moved = moved_code(vdd, settled)
+    release = f"pwl(0 {vdd} 30n {vdd} 30.5n 0)"
+    body = instruments(vdd) + codes + testbench.held_controls(vdd, vdd, release) + testbench.centre_tap(vdd)
+    control = f"""save v(clk_out) v(ref_clk)
+tran 10p {WINDOW_STOP:.4g} 0 {WINDOW_STEP:.4g}
+wrdata window.txt v(clk_out) v(ref_clk)"""
+    folder = run("window", "Birch-Lock period and duty at the settled code", body, control, WINDOW_METHOD)
+    try:
+        clk_times, clk_values = read_waveform(folder / "window.txt", column=1)
+        ref_times, ref_values = read_waveform(folder / "window.txt", column=2)
+    except EdgeError as error:
+        fail(str(error))
+
+    # from an output edge after a reference edge to the same edge three reference periods later
+    ref_edges = [time for time in rising(ref_times, ref_values, half) if time > WINDOW_START - 5e-9]
+    if len(ref_edges) < WINDOW_PERIODS + 1:
+        fail(f"window.txt: {len(ref_edges)} reference edges after {WINDOW_START * 1e9:.0f} ns")
+    edges = crossings(clk_times, clk_values, half)
+    clk_rising = [time for time, kind in edges if kind == "R"]
+    try:
+        start = min(time for time in clk_rising if time > ref_edges[0])
+        stop = min(time for time in clk_rising if time > ref_edges[WINDOW_PERIODS])
+        result = figures(edges, start, stop, REF_PERIOD)
+    except (ValueError, EdgeError) as error:
+        fail(f"window.txt: {error}")
+    say(f"window {start * 1e9:.1f} to {stop * 1e9:.1f} ns at codes {settled} and {moved}, "
+        f"{result['periods']} output periods, ratio {result['ref_ratio']:.6f}")
+    print(f"period_pp_ps = {result['period_pp_ps']:.2f}")
+    print(f"duty_min_pct = {result['duty_min_pct']:.3f}")
+    print(f"duty_max_pct = {result['duty_max_pct']:.3f}")
 
 
 def timer(stop):
@@ -171,9 +227,7 @@ def analyse(wave, vectors, vdd):
     print(f"settled_code = {after[-1]}")
     print(f"code_span_lsb = {span}")
     print(f"ref_ratio = {result['ref_ratio']:.6f}")
-    print(f"period_pp_ps = {result['period_pp_ps']:.2f}")
-    print(f"duty_min_pct = {result['duty_min_pct']:.3f}")
-    print(f"duty_max_pct = {result['duty_max_pct']:.3f}")
+    print(f"tracked_period_pp_ps = {result['period_pp_ps']:.2f}")
     print(f"power_uw = {power_uw:.2f}")
 
     return after[-1]
