@@ -279,6 +279,28 @@ of their own: the whole circuit at the settled code through the tracker's
 drivers, injection on, ``hold`` released at 30 ns, the code one LSB up on
 the falling reference edge at 190 ns and back at 270 ns, with the
 trapezoidal rule at 25 ps. The figures cover the three reference periods
-from 170 ns, so both moves are inside. At typical 1.2 V and code 55 this run
-gave 1027.7 ps and 47.62 to 52.70% in 226 CPU-seconds. The Gear figure of the
-tracked run over its 21 periods after lock was 1098.6 ps.
+from 170 ns, so both moves are inside. At typical 1.2 V and codes 55 and 56
+the same run with Gear at 5 ps gave nearly the same figures in four times
+the CPU:
+
+.. list-table::
+   :header-rows: 1
+
+   * - integration, maximum step
+     - ``period_pp_ps``
+     - ``duty_min_pct``
+     - ``duty_max_pct``
+     - CPU
+   * - trapezoidal, 25 ps
+     - 1027.7
+     - 47.624
+     - 52.698
+     - 226 s
+   * - Gear, 5 ps
+     - 1026.2
+     - 47.680
+     - 52.696
+     - 1004 s
+
+The Gear figure of the tracked run at 25 ps over its 21 reference periods
+after lock was 1098.6 ps.
