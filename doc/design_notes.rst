@@ -304,3 +304,56 @@ the CPU:
 
 The Gear figure of the tracked run at 25 ps over its 21 reference periods
 after lock was 1098.6 ps.
+
+CPU time of one bench point
+---------------------------
+
+Each figure below is the user CPU of one ``signoff sim`` point at the named
+corner, on one core of a machine shared with other runs, with its peak
+memory. The whole circuit now has 545 devices in the lock deck (from 613),
+of which the divider has 122 and the comparator 139.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - point
+     - CPU
+     - peak memory
+     - target
+   * - ``lock``
+     - typical, 1.2 V
+     - 1829 s (tracked run to 16 cycles after lock, period run, free run)
+     - 251 MB
+     - 480 s
+   * - ``coderange``
+     - typical, 1.2 V, nominal
+     - 38.5 s
+     - 104 MB
+     - 20 s
+   * - ``lockrange``
+     - typical
+     - 528 s
+     - 104 MB
+     - 300 s
+   * - ``dac``
+     - typical, nominal
+     - 14.6 s
+     - 104 MB
+     - 5 s
+   * - ``dac_settle``
+     - slow
+     - 15.0 s
+     - 104 MB
+     - one point
+
+The lock point is still four times its target. The tracked run costs about
+25 minutes for 54 reference cycles at a 25 ps step, and the cost follows the
+device count, so the comparator's standard cells (its copy of the flag
+flip-flop, the multiplexer and four delay gates) are the next lever. The
+code-range point spends 11 s of its 38 s on code 128, 6 s on code 255 and
+about 17 s on code 0, whose run is longest. The reduced core runs 0.058%
+faster than the whole circuit at code 128 (264.211 against 264.057 MHz at
+typical 1.2 V). The DAC's 256 operating points each start with gmin
+stepping and cost 50 ms; fewer gmin steps, Newton without them and a DC
+sweep were each as slow or slower.
