@@ -35,6 +35,8 @@ module freq_tracker (
   logic [2:0] decision_count;
   logic       all_early;
   logic       all_slow;
+  logic       early_taps_late;
+  logic       late_taps_early;
   logic [1:0] keep_count;
   logic [1:0] move_count;
   logic       last_move_up;
@@ -66,11 +68,24 @@ module freq_tracker (
   logic want_up;
   logic want_move;
   logic slipped;
+  logic in_band;
+  logic saturated;
+  logic consistent;
   assign window_end = phase == TRACK && !track_settle && decision_count == 3'd7;
   assign want_down  = all_early && !(all_slow && !early);
   assign want_up    = all_slow && !early && !all_early;
   assign want_move  = want_down || want_up;
   assign slipped    = lock && want_move && move_count == 2'd2 && last_move_up == want_up;
+
+  // Judge the window's consistency for lock
+  // Only a ring that stays between the taps counts towards lock. A move keeps lock only when all
+  // eight decisions agree and the code can still move that way, because a sliding, contradictory
+  // or noisy stream and a saturated code give neither.
+  assign in_band    = early_taps_late && late_taps_early && early;
+  assign saturated  = (want_down && code == 8'd0) || (want_up && code == 8'd255);
+  assign consistent = !saturated &&
+                      (in_band || (want_down && late_taps_early && early) ||
+                       (want_up && early_taps_late));
 
   // Launch outputs and read decisions on the falling edge. The synchroniser
   // takes the first two falling edges after release, so the startup count
@@ -83,11 +98,13 @@ module freq_tracker (
       search_sample  <= 1'b0;
       track_settle   <= 1'b0;
       decision_count <= 3'd0;
-      all_early      <= 1'b1;
-      all_slow       <= 1'b1;
-      keep_count     <= 2'd0;
-      move_count     <= 2'd0;
-      last_move_up   <= 1'b0;
+      all_early       <= 1'b1;
+      all_slow        <= 1'b1;
+      early_taps_late <= 1'b1;
+      late_taps_early <= 1'b1;
+      keep_count      <= 2'd0;
+      move_count      <= 2'd0;
+      last_move_up    <= 1'b0;
       code           <= CODE_START;
       inj_en         <= 1'b0;
       hold_request   <= 1'b1;
@@ -128,10 +145,12 @@ module freq_tracker (
               phase          <= TRACK;
               track_settle   <= 1'b1;
               decision_count <= 3'd0;
-              all_early      <= 1'b1;
-              all_slow       <= 1'b1;
-              keep_count     <= 2'd0;
-              move_count     <= 2'd0;
+              all_early       <= 1'b1;
+              all_slow        <= 1'b1;
+              early_taps_late <= 1'b1;
+              late_taps_early <= 1'b1;
+              keep_count      <= 2'd0;
+              move_count      <= 2'd0;
             end
           end
         end
@@ -146,24 +165,35 @@ module freq_tracker (
           end else begin
             decision_count <= decision_count + 3'd1;
             tap_sel        <= decision_count[0] ? TAP_EARLY : TAP_LATE;
-            if (!decision_count[0])
-              all_early <= all_early && early;
-            else
-              all_slow <= all_slow && !early;
+            if (!decision_count[0]) begin
+              all_early       <= all_early && early;
+              early_taps_late <= early_taps_late && !early;
+            end else begin
+              all_slow        <= all_slow && !early;
+              late_taps_early <= late_taps_early && early;
+            end
 
             if (window_end) begin
-              all_early <= 1'b1;
-              all_slow  <= 1'b1;
+              all_early       <= 1'b1;
+              all_slow        <= 1'b1;
+              early_taps_late <= 1'b1;
+              late_taps_early <= 1'b1;
 
-              // Count kept and moved windows
-              if (!want_move) begin
-                move_count <= 2'd0;
+              // Count windows between the taps, and drop lock on an inconsistent one
+              if (in_band) begin
                 if (keep_count == 2'd1)
                   lock <= 1'b1;
                 if (keep_count != 2'd2)
                   keep_count <= keep_count + 1'b1;
               end else begin
-                keep_count   <= 2'd0;
+                keep_count <= 2'd0;
+                if (!consistent)
+                  lock <= 1'b0;
+              end
+
+              if (!want_move) begin
+                move_count <= 2'd0;
+              end else begin
                 last_move_up <= want_up;
                 if (move_count == 2'd0 || last_move_up != want_up)
                   move_count <= 2'd1;

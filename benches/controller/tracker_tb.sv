@@ -6,6 +6,7 @@ module tracker_tb;
     localparam int  LOCK_LIMIT   = 64;
     localparam int  HOLD_CYCLES  = 256;
     localparam real REFERENCE_PS = 40000.0;
+    localparam real SLIDE_SPAN_PS = REFERENCE_PS / 8.0;
 
     logic       ref_clk = 1'b0;
     logic       rst_n   = 1'b0;
@@ -41,6 +42,13 @@ module tracker_tb;
     real        divider_offset_ps = 0.0;
     logic [7:0] code_at_rise      = 8'd128;
 
+    // Decision streams that no locked ring gives
+    typedef enum {RING, SLIDE, CONTRADICT, RANDOM} stream_t;
+    stream_t    stream        = RING;
+    real        slide_ps      = 0.0;
+    real        slide_phase   = 0.0;
+    int         stream_seed   = 1;
+
     function automatic real ring_period_ps(input logic [7:0] value);
         return REFERENCE_PS / 8.0 / (1.0 + gain_per_code * (real'(value) - target_code));
     endfunction
@@ -59,7 +67,21 @@ module tracker_tb;
     always @(posedge ref_clk) begin : comparator
         real edge_ps;
         real sample_ps;
-        if (hold) begin
+        sample_ps = (tap_sel == 2'b00 ? -tap_step_ps : tap_sel == 2'b10 ? tap_step_ps : 0.0);
+        if (stream == SLIDE) begin
+            // Wrap the flag's offset from the sampling instant within one ring period
+            // A wider wrap would cross the taps only once in a hundred cycles and test little.
+            slide_phase = slide_phase + slide_ps;
+            if (slide_phase >= SLIDE_SPAN_PS / 2.0)
+                slide_phase = slide_phase - SLIDE_SPAN_PS;
+            if (slide_phase < -SLIDE_SPAN_PS / 2.0)
+                slide_phase = slide_phase + SLIDE_SPAN_PS;
+            early <= #2 (slide_phase < sample_ps);
+        end else if (stream == CONTRADICT) begin
+            early <= #2 (tap_sel != 2'b10);
+        end else if (stream == RANDOM) begin
+            early <= #2 1'($random(stream_seed));
+        end else if (hold) begin
             divider_offset_ps = 0.0;
             early <= #2 1'b0;
         end else begin
@@ -174,6 +196,18 @@ module tracker_tb;
         hold_check(nearest(target));
     endtask
 
+    // Lock on an exact search, where tracking starts between the taps
+    task automatic exact_lock();
+        int cycles;
+        $display("scenario exact search: target code 128.10");
+        stream = RING;
+        restart(128.1, 0.0);
+        wait_lock(200, cycles);
+        $display("  search result %0d, lock after %0d cycles", search_result, cycles);
+        check(cycles == 38, "lock rises at cycle 38");
+        hold_check(128);
+    endtask
+
     // Slip the divider by one ring cycle and expect a new search and lock
     task automatic slip(input string name, input real direction);
         int start, dropped_after, cycles;
@@ -215,11 +249,65 @@ module tracker_tb;
               $sformatf("code follows to %0d and locks after release", code));
     endtask
 
+    // Feed a stream for a while and expect lock to stay low
+    task automatic never_lock(input string name, input stream_t kind, input real slide, input int cycles);
+        int start;
+        bit raised;
+        $display("scenario %s", name);
+        stream      = kind;
+        slide_ps    = slide;
+        slide_phase = -0.37 * SLIDE_SPAN_PS;
+        stream_seed = 20261;
+        restart(128.4, 0.0);
+        start  = cycle;
+        raised = 1'b0;
+        while (cycle - start < cycles) begin
+            @(negedge ref_clk);
+            #1;
+            raised = raised || lock;
+        end
+        $display("  code %0d after %0d cycles", code, cycles);
+        check(!raised, $sformatf("lock stays low for %0d cycles", cycles));
+        stream = RING;
+    endtask
+
+    // Run the ring out of the code range and expect a saturated code without lock
+    task automatic saturate(input string name, input real target, input logic [7:0] end_code);
+        int start;
+        bit raised;
+        $display("scenario %s: target code %.1f", name, target);
+        stream = RING;
+        restart(target, 0.0);
+        start  = cycle;
+        raised = 1'b0;
+        while (cycle - start < 300) begin
+            @(negedge ref_clk);
+            #1;
+            raised = raised || lock;
+        end
+        check(code == end_code, $sformatf("code %0d sits at the end of the range", code));
+        check(!raised, "lock stays low on the saturated code");
+    endtask
+
+    // Break a locked ring's decisions and expect lock to fall within a window
+    task automatic break_lock(input string name, input stream_t kind);
+        int start;
+        lock_at(name, 128.4, 0.0, 1'b0);
+        $display("scenario %s: decisions turn inconsistent after lock", name);
+        stream_seed = 77;
+        stream      = kind;
+        start       = cycle;
+        while (lock && cycle - start < 40)
+            @(posedge ref_clk);
+        check(!lock, $sformatf("lock falls %0d cycles after the stream changes", cycle - start));
+        stream = RING;
+    endtask
+
     initial begin : bench
         // Stop a runaway bench
         fork
             begin
-                #200us;
+                #600us;
                 $display("  FAIL the bench ran past its time limit");
                 $display("failures = %0d", failures + 1);
                 $finish;
@@ -228,6 +316,7 @@ module tracker_tb;
 
         // Lock across the code range
         lock_at("centre", 128.4, 0.0, 1'b0);
+        exact_lock();
         lock_at("low end", 20.3, 0.0, 1'b0);
         lock_at("high end", 235.6, 0.0, 1'b0);
         lock_at("fast search", 100.5, 300.0, 1'b1);
@@ -241,6 +330,22 @@ module tracker_tb;
         // Drift while frozen
         lock_at("freeze", 60.4, 0.0, 1'b0);
         frozen_drift(5.0);
+
+        // Streams that must never raise lock
+        never_lock("slide -400 ps", SLIDE, -400.0, 400);
+        never_lock("slide +400 ps", SLIDE, 400.0, 400);
+        never_lock("slide -625 ps", SLIDE, -625.0, 400);
+        never_lock("slide +625 ps", SLIDE, 625.0, 400);
+        never_lock("slide -1000 ps", SLIDE, -1000.0, 400);
+        never_lock("slide +1000 ps", SLIDE, 1000.0, 400);
+        never_lock("contradictory taps", CONTRADICT, 0.0, 400);
+        never_lock("random decisions", RANDOM, 0.0, 1000);
+        saturate("saturated at code 0", -40.0, 8'd0);
+        saturate("saturated at code 255", 300.0, 8'd255);
+
+        // Lose lock when the decisions stop agreeing
+        break_lock("contradictory after lock", CONTRADICT);
+        break_lock("random after lock", RANDOM);
 
         $display("tracker bench: %0d passed, %0d failed", checks - failures, failures);
         $display("failures = %0d", failures);

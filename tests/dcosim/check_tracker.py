@@ -69,6 +69,7 @@ class Reference:
         self.code = max(self.code - 1, 0)
         self.inj_en, self.hold_request = 1, 1
         self.window, self.all_fast, self.all_slow, self.keeps, self.moves, self.move_up = 0, True, True, 0, 0, False
+        self.early_taps_late, self.late_taps_early = True, True
 
     def track(self, early, freeze):
         if self.settling:
@@ -76,25 +77,36 @@ class Reference:
             return
         if self.tap_sel == TAP_EARLY:
             self.all_fast &= bool(early)
+            self.early_taps_late &= not early
             self.tap_sel = TAP_LATE
         else:
             self.all_slow &= not early
+            self.late_taps_early &= bool(early)
             self.tap_sel = TAP_EARLY
         self.window += 1
         if self.window < WINDOW_CYCLES:
             return
         down = self.all_fast and not self.all_slow
         up = self.all_slow and not self.all_fast
+        in_band = self.early_taps_late and self.late_taps_early
+        saturated = (down and self.code == 0) or (up and self.code == 255)
+        steady = (down and self.late_taps_early) or (up and self.early_taps_late)
         self.window, self.all_fast, self.all_slow = 0, True, True
+        self.early_taps_late, self.late_taps_early = True, True
         slipped = self.lock and (up or down) and self.moves == SLIP_WINDOWS - 1 and self.move_up == up
-        if not (up or down):
-            self.moves = 0
+        if in_band:
             self.keeps = min(self.keeps + 1, 2)
             if self.keeps == 2 and not self.lock:
                 self.lock = 1
                 self.notes.append(f"falling edge {self.falls}: lock at code {self.code}")
         else:
             self.keeps = 0
+            if self.lock and (saturated or not steady):
+                self.lock = 0
+                self.notes.append(f"falling edge {self.falls}: lock falls on an inconsistent window")
+        if not (up or down):
+            self.moves = 0
+        else:
             self.moves = min(self.moves + 1, SLIP_WINDOWS - 1) if self.moves and self.move_up == up else 1
             self.move_up = up
         if freeze:
