@@ -221,7 +221,7 @@ Stopping the lock run after lock
 --------------------------------
 
 The lock run stops on ``lock`` with an ngspice stop condition, then resumes
-for 24 reference cycles. A met stop condition ends its analysis with a
+for 16 reference cycles. A met stop condition ends its analysis with a
 ``doAnalyses`` line in the log (once as "Too many iterations without
 convergence"), so the runner drops one such line for each met condition
 before it searches the log for errors. The condition is armed only after
