@@ -9,7 +9,7 @@ VENV := build/venv
 PACKAGES := pytest==9.2.0 numpy==2.4.6
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tracker sim test unit dcosim controller signoff clean
+.PHONY: all setup tracker sim test unit dcosim controller signoff crossings clean
 
 all: tracker
 
@@ -51,6 +51,10 @@ signoff: setup tracker
 	signoff run $(CONFIG)
 
 test: unit dcosim controller signoff
+
+# run the block benches at the corner crossings, outside CI
+crossings: setup tracker
+	bash benches/crossings.sh
 
 clean:
 	rm -rf build
