@@ -357,3 +357,132 @@ faster than the whole circuit at code 128 (264.211 against 264.057 MHz at
 typical 1.2 V). The DAC's 256 operating points each start with gmin
 stepping and cost 50 ms; fewer gmin steps, Newton without them and a DC
 sweep were each as slow or slower.
+
+Lock counted on consistent windows
+----------------------------------
+
+The tracker counted every window that kept the code towards ``lock``, so a
+flag sliding through the taps, a random decision stream and a window with
+early taps reading early and late taps reading late all raised ``lock`` at
+cycle 38 in the controller bench. A window now counts only when every
+early-tap decision reads late and every late-tap decision reads early, which
+is the one pattern a ring held between the taps gives. Once locked, a window
+that moves the code keeps ``lock`` only when all eight decisions agree and
+the code can still move that way. Any other window, and a saturated code at
+0 or 255 that still asks to move, drops ``lock``. The bench's flag slides by
+400, 625 and 1000 ps a cycle in both directions and wraps within one ring
+period, so it crosses the taps every few windows. The previous tracker
+fails ten of these checks, the present one none.
+
+Pulse generator and comparator on their own bias
+------------------------------------------------
+
+A pulse generator and comparator were built on the first ring, with the
+replica and width stages on masters of their own fed by one static NMOS
+copy of ``itune``, and tracking taps made of inverters starved from the
+comparator's own copy. With the injection gated off, the variation of
+``itune`` averaged over one ring period fell from 10 mV steps to 0.02 mV.
+The timing testbench at typical 1.2 V put the drop threshold 46 ps after the
+zero-error instant and the late threshold 263 ps after it. At typical 0.9 V
+the drop threshold came 813 ps late, because one replica stage of that kind
+slowed from 627 ps at 0.9 V to 1762 ps at 1.32 V at a fixed 8.4 uA (a
+supply ratio of 2.81, worse than the first ring's 1.85). The replica idles
+for 20 ns between reference edges, so its starved nodes recover to the full
+supply.
+
+A port of these cells to the shared-rail ring gave each replica stage a
+rail of its own with a sink of 0.375 times the tuning current. At typical
+1.2 V the pulse rose 3.80 ns after the reference edge and was only 225 ps
+wide, because a replica rail with no standing current falls to ``vss``
+between reference edges and the replica's delay is then set by the rail's
+charging. Neither version is in the design. The replica needs a standing
+current on its rail, or stages that run continuously, before its sink
+ratio and the taps can be set against the shared-rail ring. The timing
+testbench and its rows (C3, S3) wait for that replica.
+
+Shared-rail ring study
+----------------------
+
+In the first ring each half stage has starved rails of its own, which
+recover to the full supply between its edges, so every slow edge conducts
+from rail to rail through the main inverter and the latch. At the code-0
+current its frequency falls 1.58 to 2.56 times from 0.9 V to 1.32 V, and no
+code range brackets 200 MHz at every point. A second ring was designed and
+run alone with its loads and a bench bias current. It is not yet in the
+design, because its pulse generator is not built (see the section above).
+
+=====================  ====================================================
+part                   second ring
+=====================  ====================================================
+tuning master          4/3 um in 8 fingers, strong inversion
+stages 2 to 4          one shared bottom rail, sink 4.5/3 um in 9 fingers
+                       (1.125 of the master), PMOS devices on ``vdd``
+stage 1                bottom rail of its own, sink 1.5/3 um in 3 fingers
+inverters, latches     1.2/0.6 um and half of that, 0.13 um long
+switch                 2/0.13 um from ``p1`` to ``vss``, an identical one
+                       held off on ``n1``
+restorers              four alike on (p4, n4), (n4, p4), (p2, n2), (n2,
+                       p2): a PMOS pair of 0.5 um gates, a 1/1 um tail from
+                       a PMOS master of their own at half the tuning
+                       current, an NMOS mirror load
+DAC                    base of 240 units, unit 35 nA (gate-line diode of 57
+                       units at 2 uA), dump diode a copy of the master
+=====================  ====================================================
+
+Because some stage is always switching, the shared rail settles where the
+stages draw exactly the sink's current, so the ring runs on its own virtual
+supply. With the code-0 and code-255 currents (8.42 and 17.37 uA) forced
+into ``itune``, schematic, nominal, 20 ps maximum step:
+
+=========  ===================  ===================  ===============
+corner     code 0, 0.9/1.32 V   code 255, 0.9/1.32   ratio, 0 / 255
+=========  ===================  ===================  ===============
+typical    140.4 / 143.4 MHz    269.1 / 265.2 MHz    0.979 / 1.015
+slow       121.0 / 125.8 MHz    233.4 / 236.5 MHz    0.962 / 0.987
+fast       169.4 / 169.3 MHz    311.8 / 306.0 MHz    1.001 / 1.019
+=========  ===================  ===================  ===============
+
+With a 0.5 ns bench pulse every eight ring periods the ring locked a
+reference 1.5% above and 1.5% below an eighth of its own frequency at all
+six points, the counted edge moving by at most 9.5 ps a reference cycle
+(fast 1.32 V, reference faster) against 600 ps for an unlocked ring. A
+10 ps maximum step at slow 0.9 V moved the frequencies by under 0.02%. Over
+10 mismatch samples the frequency sigma was 2.06% at fast 1.32 V, code 0,
+and 2.46% at slow 0.9 V, code 255, against the 2% aimed for. A master and
+sinks twice as wide gave 1.73% and 1.98% but lost the lock on the faster
+side at fast 0.9 V and fast 1.32 V, so the sigma is open after two
+attempts. The shared rail falls to within 3 mV of ``vss`` during ``hold``
+and dips while a slower reference holds stage 1 (0.267 V against 0.556 V
+running, at typical 1.2 V), although no switch current reaches it. Start-up
+at the restored taps took 9.8 ns from the operating point and 5.0 ns from
+``hold`` at the slow corner. A latch at a quarter of the main inverter
+leaves the common-mode state stable there, which makes the plausible
+start-up fault for this ring.
+
+On the whole circuit, with the first pulse generator's sinks moved to the
+master's length, ``coderange`` at slow 0.9 V gave code 0 at 120.88 MHz,
+code 255 at 232.54 MHz and a largest step of 0.385%, at fast 1.32 V 172.30
+and 310.53 MHz and 0.340%, and ``lockrange`` at typical gave at least 4%
+below and 2.13% above (each one ``signoff sim`` run at nominal). The
+``lock`` points did not finish within 45 minutes under a full machine, so
+no lock figure exists on this ring yet.
+
+The new DAC settles more slowly, because the strong-inversion master moves
+``itune`` with the code and kicks the gate line through the sources'
+gate-drain capacitance. At the slow corner the step from 64 to 192 was
+still 2.8 LSB off 20 ns after the step and 1.4 LSB off after 200 ns
+(6.7 ns to 0.25 LSB on the present DAC), and 127 to 128 took 15.7 ns. Dump
+diodes of 4 to 8 fingers made no difference. The settling is open after two
+attempts, because ``hold`` gives 20 ns. Summing the base and the bits from
+operating points with one bit set at a time also missed code 255 by
+0.49 LSB at slow 0.9 V on this DAC, so the code-range bench must sweep all
+256 codes once the DAC changes.
+
+Finger widths
+-------------
+
+The present ring still has single PMOS fingers of 20 um (starving devices)
+and 16 um (master), and the pulse generator six of 20 um, above the 10 um
+to which the models are binned. Splitting them moves every figure of the
+present ring, so it is done together with the move to the second ring,
+whose cells have no finger above 10 um.
