@@ -163,12 +163,12 @@ Divider flip-flops
 
 The divider's four ``sg13g2_dfrbp_1`` (34 devices each) switch at the
 ring's rate in every lock run, and they made the divider 196 of the whole
-circuit's 613 devices. They are replaced by ``count_flop``, a rising-edge
-single-phase flip-flop of 17 devices with the same ports and an active-low
-reset, which cuts the precharge and pulls the evaluated node low, so that
-``q`` is low while ``hold`` is on. Its three stages keep their state on gate
+circuit's 613 devices. A rising-edge single-phase flip-flop of 17 devices
+(``count_flop``) with the same ports and an active-low reset was built to
+replace them. It cuts the precharge and pulls the evaluated node low, so
+that ``q`` is low while ``hold`` is on. Its three stages keep their state on gate
 charge for at most half a ring period while the ring runs, and under reset
-while it is stopped. The divider now has 128 devices.
+while it is stopped. With it the divider has 128 devices.
 
 A deck of its own drove both dividers with a 200 MHz clock through
 2 kohm and 5 fF, released ``hold`` at 10 ns, cleared the flag at 80 ns and
@@ -198,6 +198,14 @@ to 347 ps (slow) earlier against the copy than the thresholds were set for.
 At typical 1.2 V the lock bench gave the same search, lock at 38.26 cycles
 and code 55 as with the standard cell, ratio 8.000017 and 181.2 uW (from
 197.6 uW).
+
+In the whole sign-off run with ``count_flop`` in the divider and the
+standard cell still in the comparator's copy, the code walked up by one
+every window at fast 1.32 V (114 to 121 over 64 cycles) and never locked,
+and ``code_after_lock`` read 2 over the last 16 cycles. The divider
+therefore keeps ``sg13g2_dfrbp_1`` until the comparator's clock path takes
+the same flip-flop and its taps are set again, and ``count_flop`` is not in
+the design.
 
 Code-range DAC currents from the bits
 -------------------------------------

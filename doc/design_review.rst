@@ -252,9 +252,10 @@ Review of the first circuit
    * - C7
      - A whole run costs about 430 CPU-minutes.
      - high
-     - A light counter flip-flop in the divider, the lock run stopped 16
-       cycles after lock with ``xtrtol=7``, one code-range deck a point,
-       DC-only DAC sweeps and one ramp each side in ``lockrange``.
+     - The lock run stopped 16 cycles after lock with ``xtrtol=7``, one
+       code-range deck a point, DC-only DAC sweeps and one ramp each side
+       in ``lockrange``. A light counter flip-flop waits for the
+       comparator's clock path.
      - The CPU table of the README. Still over budget.
    * - C8
      - The DC sweep and the transients of one code-range sample get

@@ -88,13 +88,16 @@ specification's limits. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, each with its reason.
 
-You need the machine's ngspice 45, Icarus Verilog 13 and the IHP SG13G2 kit
-under `$PDK_ROOT`. Two commands cover the normal work:
+You need the machine's ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit
+under `$PDK_ROOT` and Python 3 with its `venv` module. The make targets put
+the Python packages that the tests use (pytest, NumPy) into `build/venv`
+themselves. These commands cover the normal work:
 
 | command | what it does |
 |---|---|
 | `make sim` | builds the tracker and runs the `lock` bench, the whole circuit with the tracker, at the typical corner and 1.2 V |
 | `make test` | builds everything and runs the measurement tests, the d_cosim tests, the controller bench and the whole `signoff run` |
+| `make crossings` | runs the block benches at the corner crossings that CI does not run, and writes `doc/crossings.rst` |
 
 `.ci/run` installs what it needs and runs `make test`.
 
@@ -102,9 +105,9 @@ under `$PDK_ROOT`. Two commands cover the normal work:
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, and the top `birch_lock` that the benches include |
+| `cells/` | one SPICE subcircuit a block (with `count_flop`, the divider's flip-flop), and the top `birch_lock` that the benches include |
 | `rtl/` | the tracker `freq_tracker` |
-| `benches/` | ngspice decks and the command benches (`lock`, `controller`) |
+| `benches/` | ngspice decks, the command benches (`lock`, `coderange`, `lockrange`, `controller`) with their shared parts in `benches/lib`, and the crossings script |
 | `measure/` | the period-deviation and duty measurement |
 | `tests/` | measurement tests with their synthetic edge lists in `tests/cases/`, d_cosim tests, planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
