@@ -494,3 +494,19 @@ and 16 um (master), and the pulse generator six of 20 um, above the 10 um
 to which the models are binned. Splitting them moves every figure of the
 present ring, so it is done together with the move to the second ring,
 whose cells have no finger above 10 um.
+
+Whole run of this revision
+--------------------------
+
+The whole ``.ci/run`` on a clean clone with ``count_flop`` in the divider
+ran for 57.8 minutes on eight cores and 432 CPU-minutes (user time), and
+ended SIGNOFF FAIL. Besides ``code_after_lock`` at fast 1.32 V (above),
+two mismatch samples of ``coderange`` at typical 1.32 V (sample 20 among
+them) stopped with "Timestep too small" on the DAC's sense branch in a
+free-running run of the one-deck bench, so ``range_above`` had no value
+there. The runner retries only a failed operating point, so that transient
+needs a retry or a tighter start of its own. The planted latch fault gave
+no operating point in ``startup`` with ``count_flop`` in the top, which
+counts as no catch. The divider is back on the standard cell, which the
+last landed run signed with both faults caught, but this revision has not
+had a whole run.
