@@ -504,8 +504,10 @@ ended SIGNOFF FAIL. Besides ``code_after_lock`` at fast 1.32 V (above),
 two mismatch samples of ``coderange`` at typical 1.32 V (sample 20 among
 them) stopped with "Timestep too small" on the DAC's sense branch in a
 free-running run of the one-deck bench, so ``range_above`` had no value
-there. The runner retries only a failed operating point, so that transient
-needs a retry or a tighter start of its own. The planted latch fault gave
+there. The runner now runs a deck again with ``rshunt=1e12`` after a failed
+time step as well as after a failed operating point, and ``coderange`` at
+typical 1.32 V then gave values for all 20 samples (``range_above`` 62.1%
+at the worst, one ``signoff sim`` run). The planted latch fault gave
 no operating point in ``startup`` with ``count_flop`` in the top, which
 counts as no catch. The divider is back on the standard cell, which the
 last landed run signed with both faults caught, but this revision has not

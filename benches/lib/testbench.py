@@ -157,10 +157,10 @@ def run(bench, name, text):
     say(bench, f"running {name}.sp")
     done, log = simulate(folder, name)
 
-    # Retry a failed operating point with a 1 Tohm shunt on every node, which some
-    # mismatch samples need to converge and which moves no current that matters.
-    if OP_FAILED in log:
-        say(bench, f"{name}: the operating point failed, running again with rshunt=1e12")
+    # Retry a failed operating point or time step with a 1 Tohm shunt on every node,
+    # which some mismatch samples need to converge and which moves no current that matters.
+    if OP_FAILED in log or "Timestep too small" in log:
+        say(bench, f"{name}: the operating point or a step failed, running again with rshunt=1e12")
         (folder / f"{name}.sp").write_text(text.replace("\n.control\n", "\n.option rshunt=1e12\n.control\n", 1))
         done, log = simulate(folder, name)
 
