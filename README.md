@@ -57,26 +57,25 @@ within the 20 ns that `hold` gives.
 
 ## CPU time
 
-One point of each bench, on one core of this machine:
+The last whole `.ci/run` on a clean clone, with the light divider
+flip-flop since taken out, took 57.8 minutes on eight cores and 432
+CPU-minutes of user time, against the budget of 180 CPU-minutes for a whole
+`make test` and 15 CPU-minutes for one bench point, so it is 252 CPU-minutes
+over. Its longest points were the seven `lock` points, each running over
+40 CPU-minutes (a run that never locks goes to 80 reference cycles), and
+`coderange` points took about 40 to 60 s each (120 points). One point of
+each bench, from single `signoff sim` runs on a shared machine:
 
 | bench | points in a whole run | CPU a point |
 |---|---|---|
-| `lock` | 7 | 27 min (slow 0.9 V) to 36 min (typical 1.2 V) |
-| `coderange` | 120 | 58 to 89 s |
-| `lockrange` | 3 | 327 to 412 s |
-| `dac` | 60 | 16 to 23 s |
-| `startup` | 1 | 40 s |
+| `lock` | 7 | 30.5 min (typical 1.2 V) to over 40 min |
+| `coderange` | 120 | 38.5 s (typical 1.2 V) |
+| `lockrange` | 3 | 528 s (typical) |
+| `dac` | 60 | 14.6 s |
+| `dac_settle` | 1 | 15 s |
+| `startup` | 1 | 71 s |
 | `jitter` | 3 | 15 to 18 s |
 | `controller` | 1 | a few seconds |
-
-A whole run with the two planted faults therefore takes about 7 CPU-hours,
-well over the 160 CPU-minutes that the plan allows. The whole run on a clean
-clone took 59 minutes for the specification rows and 5 minutes for the faults
-on eight cores, and the seven `lock` points set its length. The `lock` point
-costs three times the planned 10 minutes because the circuit has 493 MOS
-devices rather than about 250, most of them in the standard cells of the
-divider and the comparator, and `coderange` costs four to six times its
-plan.
 
 ## Sign-off
 
