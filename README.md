@@ -25,8 +25,13 @@ free-running frequency on target in the background with a dead band.
 Every figure below is from the schematic: no block is drawn yet, so nothing
 comes from an extracted layout or from a model. Each names its run, a
 `signoff sim` of the named bench at the named point, made with the cells of
-this revision (the `lock` points with the tracker through d_cosim). The whole
-`signoff run` gives the same figures, since every seed is fixed.
+the previous revision (the `lock` points with the tracker through d_cosim).
+Since then the tracker counts only consistent windows towards `lock`, and
+the benches stop after lock and take period deviation and duty from a
+converged run of their own, so the `lock` figures move. The design notes
+give the figures of the whole run made during that change (period deviation
+1027.7 ps and lock after 46.3 cycles at typical 1.2 V, no lock at fast and
+typical 0.9 V and at fast 1.32 V).
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
