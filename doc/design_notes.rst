@@ -500,7 +500,11 @@ Whole run of this revision
 
 The whole ``.ci/run`` on a clean clone with ``count_flop`` in the divider
 ran for 57.8 minutes on eight cores and 432 CPU-minutes (user time), and
-ended SIGNOFF FAIL. Besides ``code_after_lock`` at fast 1.32 V (above),
+ended SIGNOFF FAIL. Its ``lock`` points locked after 46.3 cycles at
+typical 1.2 V and slow 0.9 V and 54.3 cycles at typical and slow 1.32 V
+(period deviation 1027.7, 542.0, 434.7 and 904.7 ps), and did not lock at
+typical and fast 0.9 V (code 0, nine periods a reference period) or at fast
+1.32 V. Besides ``code_after_lock`` at fast 1.32 V (above),
 two mismatch samples of ``coderange`` at typical 1.32 V (sample 20 among
 them) stopped with "Timestep too small" on the DAC's sense branch in a
 free-running run of the one-deck bench, so ``range_above`` had no value
