@@ -9,7 +9,7 @@ VENV := build/venv
 PACKAGES := pytest==9.2.0 numpy==2.4.6
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tracker sim test unit dcosim controller signoff crossings clean
+.PHONY: all setup tracker sim test unit dcosim controller signoff crossings lock-cases clean
 
 all: tracker
 
@@ -55,6 +55,15 @@ test: unit dcosim controller signoff
 # run the block benches at the corner crossings, outside CI
 crossings: setup tracker
 	bash benches/crossings.sh
+
+# run the lock bench from the other stall phase and through a slipped cycle each way,
+# outside CI (make -j3 lock-cases)
+LOCK_CASES := lock_other_phase lock_slip_late lock_slip_early
+
+lock-cases: $(addprefix lock-case-,$(LOCK_CASES))
+
+lock-case-%: setup tracker
+	signoff sim $(CONFIG) $* --corner typical --at vdd=1.2 --out build/lock_cases/$*
 
 clean:
 	rm -rf build

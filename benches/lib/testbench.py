@@ -63,6 +63,16 @@ def reference_clock(vdd, delay=10e-9):
     return f"pulse(0 {vdd} {delay:.4g} {EDGE:.4g} {EDGE:.4g} {high:.4g} {REF_PERIOD:.4g})"
 
 
+def reference_stepped(vdd, cycles, step_cycle, step, delay=10e-9):
+    """Return the reference as a PWL whose edges move by step from cycle step_cycle on."""
+    high = REF_PERIOD / 2 - EDGE
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        rise = delay + cycle * REF_PERIOD + (step if cycle >= step_cycle else 0.0)
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + EDGE + high, vdd), (rise + 2 * EDGE + high, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6g} {value:.4g}" for time, value in points) + ")"
+
+
 def bias():
     return """
 * bias current sunk into the IP, with its source's 10 Mohm shunt

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-circuit lock bench"""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -37,6 +38,17 @@ WINDOW_PERIODS = 3
 MOVE_UP = 190e-9
 MOVE_BACK = 270e-9
 
+# The slip cases move the reference by one ring period well after a normal lock,
+# which slips the divider's count against it by one cycle, and run long enough
+# for the search and two windows that follow
+SLIP_CYCLE = 56
+SLIP_RUN = 48
+RING_PERIOD = REF_PERIOD / 8
+CASES = ("normal", "other_phase", "slip_late", "slip_early")
+
+# Stall state under hold, which the other-phase case starts from inverted
+HOLD_STATE = {"p1": 0, "n1": 1, "n2": 1, "p2": 0, "n3": 1, "p3": 0, "n4": 1, "p4": 0}
+
 VECTORS = ["v(clk_out)", "v(ref_clk)", "v(lock)", "v(hold)", "i(vdd)"] + [f"v(code{bit})" for bit in range(8)]
 
 
@@ -71,8 +83,10 @@ def level_at(times, values, moment, threshold):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Whole-circuit lock bench")
+    parser.add_argument("--case", choices=CASES, default="normal")
+    case = parser.parse_args().case
     vdd = float(os.environ["SIGNOFF_VDD"])
-    stop = RESET_END + CYCLES * REF_PERIOD
 
     # run the whole circuit with the tracker from reset
     tracker = f"""
@@ -82,10 +96,28 @@ vfreeze freeze 0 0
 xtracker ref_clk early rst_n freeze code0 code1 code2 code3 code4 code5 code6 code7
 + inj_en hold tap_sel0 tap_sel1 lock vdig 0 freq_tracker_dig
 """
-    folder = run("lock", "Birch-Lock lock bench", instruments(vdd) + tracker + timer(stop), lock_control(vdd, stop))
+    if case.startswith("slip"):
+        step = RING_PERIOD if case == "slip_late" else -RING_PERIOD
+        cycles = SLIP_CYCLE + SLIP_RUN
+        stop = RESET_END + cycles * REF_PERIOD
+        reference = testbench.reference(testbench.reference_stepped(vdd, cycles + 3, SLIP_CYCLE + 3, step))
+        body = testbench.supplies(vdd, digital=True) + reference + testbench.bias() + testbench.loads() + testbench.top()
+        say(f"reference moved by {step * 1e9:+.1f} ns at cycle {SLIP_CYCLE} after reset")
+        folder = run("slip", "Birch-Lock lock bench with a slipped cycle", body + tracker, slip_control(stop))
+        analyse_slip(folder / "slip.txt", vdd)
+        return
+
+    stop = RESET_END + CYCLES * REF_PERIOD
+    start = ""
+    if case == "other_phase":
+        start = "* ring started from the inverted stall state\n.ic " + " ".join(
+            f"v(xdut.{node})={vdd * (1 - level):.4g}" for node, level in HOLD_STATE.items()) + "\n"
+    body = instruments(vdd) + start + tracker + timer(stop)
+    folder = run("lock", "Birch-Lock lock bench", body, lock_control(vdd, stop))
     settled = analyse(folder / "lock.txt", VECTORS, vdd)
-    window(settled, vdd)
-    free_running(settled, vdd)
+    if case == "normal":
+        window(settled, vdd)
+        free_running(settled, vdd)
 
 
 def moved_code(vdd, settled):
@@ -229,8 +261,69 @@ def analyse(wave, vectors, vdd):
     print(f"ref_ratio = {result['ref_ratio']:.6f}")
     print(f"tracked_period_pp_ps = {result['period_pp_ps']:.2f}")
     print(f"power_uw = {power_uw:.2f}")
+    print(f"clock_phase_ps = {clock_phase(ref_edges[-AFTER_LOCK // 2:], clk_rising) * 1e12:.1f}")
 
     return after[-1]
+
+
+def clock_phase(ref_edges, clk_rising):
+    """Return the mean delay from a reference edge to the next output edge."""
+    delays = [min(time for time in clk_rising if time > edge) - edge for edge in ref_edges[:-1]]
+    if not delays:
+        fail("no reference edge after lock to take the clock phase from")
+    return sum(delays) / len(delays)
+
+
+def slip_control(stop):
+    return f"""set xtrtol=7
+save {' '.join(VECTORS)}
+tran 10p {stop:.4g} 0 25p
+wrdata slip.txt {' '.join(VECTORS)}"""
+
+
+def analyse_slip(wave, vdd):
+    """Print lock before the slip, its loss and its return, and the codes either side."""
+    half = vdd / 2
+    try:
+        columns = {name: read_waveform(wave, column=index + 1) for index, name in enumerate(VECTORS)}
+    except EdgeError as error:
+        fail(str(error))
+    ref_times, ref_values = columns["v(ref_clk)"]
+    ref_edges = [time for time in rising(ref_times, ref_values, half) if time > RESET_END]
+    codes = []
+    for edge in ref_edges:
+        code = 0
+        for bit in range(8):
+            bit_times, bit_values = columns[f"v(code{bit})"]
+            code |= level_at(bit_times, bit_values, edge, half) << bit
+        codes.append((edge, code))
+    slip_at = RESET_END + SLIP_CYCLE * REF_PERIOD
+    lock_times, lock_values = columns["v(lock)"]
+    changes = [(time, kind) for time, kind in crossings(lock_times, lock_values, half) if time > RESET_END]
+    rises = [time for time, kind in changes if kind == "R"]
+    if not rises or rises[0] > slip_at:
+        fail(f"no lock before the slip at cycle {SLIP_CYCLE}")
+    before = [code for edge, code in codes if edge < slip_at][-1]
+    falls = [time for time, kind in changes if kind == "F" and time > slip_at]
+    say(f"codes at each reference edge: {[code for _, code in codes]}")
+    print(f"lock_cycles = {(rises[0] - RESET_END) / REF_PERIOD:.2f}")
+    print(f"code_before_slip = {before}")
+    if not falls:
+        say("lock held through the slip")
+        print("lock_lost = 0")
+        after = [code for edge, code in codes if edge > slip_at]
+    else:
+        print("lock_lost = 1")
+        print(f"lost_after_cycles = {(falls[0] - slip_at) / REF_PERIOD:.2f}")
+        again = [time for time in rises if time > falls[0]]
+        if not again:
+            say(f"no lock again within {SLIP_RUN} cycles of the slip")
+            print(f"relock_cycles = {SLIP_RUN + 1}")
+            return
+        print(f"relock_cycles = {(again[0] - slip_at) / REF_PERIOD:.2f}")
+        after = [code for edge, code in codes if edge > again[0]]
+    print(f"code_after_slip = {after[-1]}")
+    print(f"code_change_lsb = {after[-1] - before}")
 
 
 def free_running(settled, vdd):
