@@ -30,7 +30,7 @@ run_one() {
     echo "crossings: $bench at $corner, $temp C, $vdd V"
     if ! signoff sim "$config" "$bench" --corner "$corner" --at "temp=$temp" --at "vdd=$vdd" --samples 0 -j 1 \
             --out "$work/$name" > "$work/$name.log" 2>&1; then
-        echo "crossings: $bench at $corner, $temp C, $vdd V did not finish, see $work/$name.log"
+        echo "crossings: $bench at $corner, $temp C, $vdd V missed a row or stopped, see $work/$name.log"
     fi
 }
 export -f run_one

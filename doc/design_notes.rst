@@ -516,3 +516,119 @@ no operating point in ``startup`` with ``count_flop`` in the top, which
 counts as no catch. The divider is back on the standard cell, which the
 last landed run signed with both faults caught, but this revision has not
 had a whole run.
+
+Second ring in the whole circuit
+--------------------------------
+
+The shared-rail ring (section above) was merged with the rest of the circuit
+on a development line that is not yet in the design. Its blocks were each
+brought to their own bench, and the whole circuit does not lock yet. All
+figures are schematic, nominal, one ``signoff sim`` run each.
+
+- DAC. With a 4/3 um master the code step 64 to 192 was still outside
+  0.25 LSB 200 ns after the step at the slow corner, because the source
+  tails followed ``itune`` by about 35 mV and kicked the 57-unit gate line
+  through their gate-drain capacitance. Every source now has a cascode
+  (0.15 um a unit, 0.5 um long), the switches are 0.08 um a unit, and the
+  master is 5/2.5 um in eight fingers. ``dac_settle`` at the slow corner,
+  with ``itune`` loaded by the whole core, then gave 16.9 ns (64 to 192) and
+  7.7 ns (127 to 128). ``dac`` met ``dac_monotonic`` over 20 samples at
+  every corner (smallest step 0.259 LSB at slow), but one sample costs about
+  49 s of CPU against 13.5 s before, because of the cascode nodes.
+- Ring on that master. Code 0 runs 120.3 to 173.9 MHz and code 255 232.9 to
+  311.4 MHz over the seven corner and supply points, and every point locked
+  a bench pulse 1.5% either side. The frequency sigma over 10 samples was
+  2.13% at fast 1.32 V, code 0, and 2.63% at slow 0.9 V, code 255, above the
+  2% aimed for, while the bracket still holds by 9.4% and 10.9%.
+- Pulse generator. Its replica stage now sits on a starved rail with a
+  standing load of two held-on ring pull-downs, so the rail sits where the
+  running ring's rail sits (0.54 against 0.54 V at typical 1.2 V, code 0),
+  and it is biased from a copy of ``vbp`` with no device on ``itune``. The
+  pulse comes 1.42 to 2.43 ns after the reference edge and lasts 0.85 to
+  1.34 ns over the six points. The reference-synchronous step on ``itune``
+  is 1.08 to 1.44 mV and on ``vbp`` 0.56 to 1.08 mV, against the 1 mV aimed
+  for. ``lockrange`` (on the 4/3 um master) gave 4% or more below at every
+  corner and 2.13% (typical), 2.30% (slow) and 1.63% (fast) above.
+- Divider and comparator. ``count_flop`` replaces ``sg13g2_dfrbp_1`` in the
+  divider and in the comparator's copy of the flag flip-flop, which takes
+  the divider from 190 to 122 devices and the comparator from 139 to 107.
+  Both dividers flag the same counted edges at 200 MHz from slow 0.9 V to
+  fast 1.32 V.
+
+Whole-circuit ``lock`` runs on that line, typical 1.2 V unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - blocks
+     - result
+   * - second ring, first pulse generator and comparator
+     - no lock in 80 cycles at typical 1.2 V, slow 0.9 V, fast 0.9 V and
+       fast 1.32 V, ratio 7.426, 7.449, 7.505 and 7.247, about 31 CPU-minutes
+       to the 80th cycle on a loaded machine
+   * - the same with ``count_flop`` and a restorer copy in the comparator
+     - no lock, search ended at code 97 with the ring 3.2% slow
+       (``free_error_pct``), 2155 s of CPU in all
+   * - all of the above with the cascoded DAC and the new pulse generator
+     - stopped at 490 ns, in the first search trial, with "Timestep too
+       small" on the load supply's branch, also when run again with
+       ``rshunt=1e12`` (433 s of CPU)
+
+The cause is the comparator's clock path, which is built from full-swing
+gates and does not follow the pulse generator or the ring. The timing deck
+(ring, pulse generator, divider and comparator, 12 s a point) put the drop
+threshold 315 ps before tracking's zero-error instant at typical 1.2 V, and
+the centre tap 1.26 ns before the search's. The search's zero-error
+instant lies up to 2.7 ns from tracking's, because a ring released
+from ``hold`` restarts at the end of the pulse where the pulse overlaps the
+fall of ``hold`` and at that fall where it does not. The fix in progress
+takes the comparator's clock from the pulse generator's replica path, so
+that the sampling instant moves with the pulse. Until the whole circuit
+locks at every point on the second ring, the design keeps the first ring.
+
+Lock from the other stall phase and after a slipped cycle
+---------------------------------------------------------
+
+``make -j3 lock-cases`` runs the ``lock`` bench at typical 1.2 V in three
+more ways, outside CI, because each costs about as much as a ``lock``
+point or more:
+
+- ``lock_other_phase`` starts the ring from the inverted stall state (an
+  ``.ic`` on all eight ring nodes, the opposite of what the switch and
+  ``hold`` give) and prints ``clock_phase_ps``, the mean delay from a
+  reference edge to the next ``clk_out`` edge after lock, which the normal
+  run prints too.
+- ``lock_slip_late`` and ``lock_slip_early`` move every reference edge from
+  cycle 56 on by one ring period (+5 ns and -5 ns), which slips the
+  divider's count against the reference by one cycle each way while the
+  ring's phase is unchanged. They run 48 cycles past the slip and print
+  whether ``lock`` fell and rose again, and the code either side.
+
+Results on the first ring, schematic, nominal:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - result
+   * - other stall phase
+     - lock after 46.26 cycles at code 55, ratio 8.000000,
+       ``clock_phase_ps`` 133.5 ps, the same as in the normal run (lock after
+       46.26 cycles at code 55)
+   * - slip, reference 5 ns later
+     - lock fell 6.4 cycles after the slip, the code then walked down one
+       LSB a window (55 to 51), and lock did not rise again within 48 cycles
+   * - slip, reference 5 ns earlier
+     - lock fell 6.1 cycles after the slip, the code walked up one LSB a
+       window (55 to 60), and lock did not rise again
+
+The slip cases fail. Since a window counts towards ``lock`` only when it is
+consistent, the first window after a slip, whose decisions are mixed, drops
+``lock`` at once. The rerun of the search fires only on the third window
+that moves the code the same way while ``lock`` is high, so it never
+fires, and tracking alone cannot take back a count slip, which is no
+frequency error. The controller bench's slip cases pass because the
+behavioural stand-in gives eight agreeing decisions from the first window
+on. The fix is to count same-direction moves in tracking whether or not
+``lock`` is high, and to rerun the search on the third, with a controller
+case whose first window after the slip is mixed. It is not made yet.

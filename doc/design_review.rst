@@ -25,8 +25,8 @@ Plan review
      - high
      - The switch pulls only the positive output of stage 1 (``p1``) to
        ``vss``, so the ring has one lock phase.
-     - ``lock`` at every corner and supply end. The run started from the
-       other stall phase is pending.
+     - ``lock`` at every corner and supply end, and ``lock_other_phase``
+       (``make lock-cases``), which starts from the inverted stall state.
    * - R2
      - At 0.9 V, slow and cold, a switch between the two outputs sees
        0.45 V of gate drive against a 0.54 V threshold and cannot move the
@@ -122,8 +122,10 @@ Second review
      - After lock, a third window that moves the code the same way drops
        ``lock`` and reruns the search, which clears the divider under
        ``hold``.
-     - The controller bench's slip cases, one each way. A slip on the
-       transistors is pending.
+     - The controller bench's slip cases, one each way, and
+       ``lock_slip_late`` and ``lock_slip_early`` (``make lock-cases``) on
+       the transistors, which fail: ``lock`` falls and the search is not
+       rerun (design notes).
    * - 2
      - A late tap one step beyond the centre, with 60 ps of skew, lets the
        code toggle between neighbouring codes.

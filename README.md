@@ -60,6 +60,16 @@ The free-running frequency at the settled code, printed by `lock` as
 (127 to 128, and 64 to 192) to 0.25 LSB in under 7.1 ns at the slow corner,
 within the 20 ns that `hold` gives.
 
+Two records come from runs outside CI, each on the schematic at nominal.
+`make crossings` ran the block benches at the corner crossings that CI does
+not run, and `doc/crossings.rst` holds what each run printed: start-up, the
+DAC and the jitter estimate hold there, while the first ring misses
+`lock_range_below` at four crossings and the code range at three.
+`make lock-cases` showed that a ring started from the inverted stall state
+locks at the same code and clock phase, and that after a slipped cycle the
+tracker drops `lock` and does not find it again, which is open (design
+notes, "Lock from the other stall phase and after a slipped cycle").
+
 ## CPU time
 
 The last whole `.ci/run` on a clean clone, with the light divider
@@ -102,6 +112,7 @@ themselves. These commands cover the normal work:
 | `make sim` | builds the tracker and runs the `lock` bench, the whole circuit with the tracker, at the typical corner and 1.2 V |
 | `make test` | builds everything and runs the measurement tests, the d_cosim tests, the controller bench and the whole `signoff run` |
 | `make crossings` | runs the block benches at the corner crossings that CI does not run, and writes `doc/crossings.rst` |
+| `make -j3 lock-cases` | runs the `lock` bench at typical 1.2 V from the inverted stall state and with the reference moved by one ring period each way after lock, outside CI |
 
 `.ci/run` installs what it needs and runs `make test`.
 
@@ -109,7 +120,7 @@ themselves. These commands cover the normal work:
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block (with `count_flop`, the divider's flip-flop), and the top `birch_lock` that the benches include |
+| `cells/` | one SPICE subcircuit a block, and the top `birch_lock` that the benches include |
 | `rtl/` | the tracker `freq_tracker` |
 | `benches/` | ngspice decks, the command benches (`lock`, `coderange`, `lockrange`, `controller`) with their shared parts in `benches/lib`, and the crossings script |
 | `measure/` | the period-deviation and duty measurement |
