@@ -195,8 +195,8 @@ end
 wrdata lock.txt {' '.join(VECTORS)}"""
 
 
-def analyse(wave, vectors, vdd):
-    half = vdd / 2
+def tracked_codes(wave, vectors, half):
+    """Return the saved columns, the reference edges after reset and the code at each."""
     try:
         columns = {name: read_waveform(wave, column=index + 1) for index, name in enumerate(vectors)}
     except EdgeError as error:
@@ -217,6 +217,12 @@ def analyse(wave, vectors, vdd):
             bit_times, bit_values = columns[f"v(code{bit})"]
             code |= level_at(bit_times, bit_values, edge, half) << bit
         codes.append((edge, code))
+    return columns, ref_edges, codes
+
+
+def analyse(wave, vectors, vdd):
+    half = vdd / 2
+    columns, ref_edges, codes = tracked_codes(wave, vectors, half)
 
     # lock time from reset release
     lock_times, lock_values = columns["v(lock)"]
@@ -284,19 +290,7 @@ wrdata slip.txt {' '.join(VECTORS)}"""
 def analyse_slip(wave, vdd):
     """Print lock before the slip, its loss and its return, and the codes either side."""
     half = vdd / 2
-    try:
-        columns = {name: read_waveform(wave, column=index + 1) for index, name in enumerate(VECTORS)}
-    except EdgeError as error:
-        fail(str(error))
-    ref_times, ref_values = columns["v(ref_clk)"]
-    ref_edges = [time for time in rising(ref_times, ref_values, half) if time > RESET_END]
-    codes = []
-    for edge in ref_edges:
-        code = 0
-        for bit in range(8):
-            bit_times, bit_values = columns[f"v(code{bit})"]
-            code |= level_at(bit_times, bit_values, edge, half) << bit
-        codes.append((edge, code))
+    columns, ref_edges, codes = tracked_codes(wave, VECTORS, half)
     slip_at = RESET_END + SLIP_CYCLE * REF_PERIOD
     lock_times, lock_values = columns["v(lock)"]
     changes = [(time, kind) for time, kind in crossings(lock_times, lock_values, half) if time > RESET_END]
