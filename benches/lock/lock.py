@@ -233,7 +233,7 @@ def analyse(wave, vectors, vdd):
     else:
         # judge the last cycles anyway, and report no lock as one cycle past the run
         say(f"no lock in {CYCLES} cycles, so the figures below cover the last {AFTER_LOCK} cycles")
-        locked_at = times[-1] - AFTER_LOCK * REF_PERIOD
+        locked_at = lock_times[-1] - AFTER_LOCK * REF_PERIOD
         lock_cycles = CYCLES + 1
     say(f"lock at {locked_at * 1e9:.1f} ns; codes at each reference edge: {[code for _, code in codes]}")
 
