@@ -632,3 +632,15 @@ behavioural stand-in gives eight agreeing decisions from the first window
 on. The fix is to count same-direction moves in tracking whether or not
 ``lock`` is high, and to rerun the search on the third, with a controller
 case whose first window after the slip is mixed. It is not made yet.
+
+Lock bench read-out of a run that never locks
+---------------------------------------------
+
+When the code read-out was shared between the ``lock`` and slip cases, the
+end time of a run that never locks was still taken from a name that only
+the old read-out defined. The whole clean-clone run of that commit stopped
+with a ``NameError`` at typical 0.9 V, fast 0.9 V and fast 1.32 V, the three
+points that never lock, so those rows had no value there. The end time now
+comes from the ``lock`` column. The mended read-out gave, on the waveforms
+that run had saved, no lock in 80 cycles, codes 0, 0 and 115, ratios
+8.999998, 8.991565 and 7.997200, and a code span of 0 at all three.
