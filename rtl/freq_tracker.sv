@@ -40,6 +40,7 @@ module freq_tracker (
   logic [1:0] keep_count;
   logic [1:0] move_count;
   logic       last_move_up;
+  logic       locked_once;
   logic       hold_request;
   logic       hold_release;
   logic       hold_released;
@@ -75,7 +76,7 @@ module freq_tracker (
   assign want_down  = all_early && !(all_slow && !early);
   assign want_up    = all_slow && !early && !all_early;
   assign want_move  = want_down || want_up;
-  assign slipped    = lock && want_move && move_count == 2'd2 && last_move_up == want_up;
+  assign slipped    = locked_once && want_move && move_count == 2'd2 && last_move_up == want_up;
 
   // Judge the window's consistency for lock
   // Only a ring that stays between the taps counts towards lock. A move keeps lock only when all
@@ -105,6 +106,7 @@ module freq_tracker (
       keep_count      <= 2'd0;
       move_count      <= 2'd0;
       last_move_up    <= 1'b0;
+      locked_once     <= 1'b0;
       code           <= CODE_START;
       inj_en         <= 1'b0;
       hold_request   <= 1'b1;
@@ -181,8 +183,10 @@ module freq_tracker (
 
               // Count windows between the taps, and drop lock on an inconsistent one
               if (in_band) begin
-                if (keep_count == 2'd1)
-                  lock <= 1'b1;
+                if (keep_count == 2'd1) begin
+                  lock        <= 1'b1;
+                  locked_once <= 1'b1;
+                end
                 if (keep_count != 2'd2)
                   keep_count <= keep_count + 1'b1;
               end else begin
@@ -210,8 +214,11 @@ module freq_tracker (
               end
 
               // Rerun the search after a slipped cycle
+              // A slip mixes the decisions of its first window, which drops lock at once, so
+              // the moves that follow are counted from the first lock on, not only while locked.
               if (slipped) begin
-                lock <= 1'b0;
+                lock        <= 1'b0;
+                locked_once <= 1'b0;
                 if (!freeze) begin
                   phase         <= SEARCH;
                   search_bit    <= 3'd7;

@@ -209,19 +209,26 @@ module tracker_tb;
     endtask
 
     // Slip the divider by one ring cycle and expect a new search and lock
-    task automatic slip(input string name, input real direction);
-        int start, dropped_after, cycles;
-        $display("scenario %s: divider slips by %0.0f ring cycle after lock", name, direction);
+    // A slip some cycles into a window mixes that window's decisions, as on the transistors.
+    task automatic slip(input string name, input real direction, input int into_window);
+        int start, dropped_after, cycles, relock_limit;
+        $display("scenario %s: divider slips by %0.0f ring cycle, %0d cycles into a window",
+                 name, direction, into_window);
+        repeat (into_window)
+            @(posedge ref_clk);
         start = cycle;
         divider_offset_ps = direction * ring_period_ps(code);
         while (lock && cycle - start < 64)
             @(posedge ref_clk);
         dropped_after = cycle - start;
         check(!lock, $sformatf("lock drops %0d cycles after the slip", dropped_after));
-        wait_lock(LOCK_LIMIT, cycles);
+
+        // Allow a mixed first window three more windows, which tell a slip from a drift
+        relock_limit = into_window == 0 ? LOCK_LIMIT : LOCK_LIMIT + 24;
+        wait_lock(relock_limit, cycles);
         $display("  search result %0d, lock again after %0d cycles", search_result, cycles);
         check(searches == 2, "the search ran again");
-        check(cycles >= 0, $sformatf("lock returns within %0d cycles", LOCK_LIMIT));
+        check(cycles >= 0, $sformatf("lock returns within %0d cycles", relock_limit));
         hold_check(nearest(target_code));
     endtask
 
@@ -323,9 +330,13 @@ module tracker_tb;
 
         // Slip one ring cycle each way
         lock_at("slip early", 150.2, 0.0, 1'b0);
-        slip("slip early", -1.0);
+        slip("slip early", -1.0, 0);
         lock_at("slip late", 90.7, 0.0, 1'b0);
-        slip("slip late", 1.0);
+        slip("slip late", 1.0, 0);
+        lock_at("slip early in a window", 170.3, 0.0, 1'b0);
+        slip("slip early in a window", -1.0, 4);
+        lock_at("slip late in a window", 70.6, 0.0, 1'b0);
+        slip("slip late in a window", 1.0, 3);
 
         // Drift while frozen
         lock_at("freeze", 60.4, 0.0, 1'b0);
