@@ -40,9 +40,9 @@ MOVE_BACK = 270e-9
 
 # The slip cases move the reference by one ring period well after a normal lock,
 # which slips the divider's count against it by one cycle, and run long enough
-# for the search and two windows that follow
+# for the three moves that tell a slip from a drift, the search and two windows
 SLIP_CYCLE = 56
-SLIP_RUN = 48
+SLIP_RUN = 96
 RING_PERIOD = REF_PERIOD / 8
 CASES = ("normal", "other_phase", "slip_late", "slip_early")
 
