@@ -601,7 +601,7 @@ point or more:
 - ``lock_slip_late`` and ``lock_slip_early`` move every reference edge from
   cycle 56 on by one ring period (+5 ns and -5 ns), which slips the
   divider's count against the reference by one cycle each way while the
-  ring's phase is unchanged. They run 48 cycles past the slip and print
+  ring's phase is unchanged. They run 96 cycles past the slip and print
   whether ``lock`` fell and rose again, and the code either side.
 
 Results on the first ring, schematic, nominal:
@@ -616,22 +616,32 @@ Results on the first ring, schematic, nominal:
        ``clock_phase_ps`` 133.5 ps, the same as in the normal run (lock after
        46.26 cycles at code 55)
    * - slip, reference 5 ns later
-     - lock fell 6.4 cycles after the slip, the code then walked down one
-       LSB a window (55 to 51), and lock did not rise again within 48 cycles
+     - lock fell 6.39 cycles after the slip and rose again 71.39 cycles after
+       it, at code 55 as before the slip
    * - slip, reference 5 ns earlier
-     - lock fell 6.1 cycles after the slip, the code walked up one LSB a
-       window (55 to 60), and lock did not rise again
+     - lock fell 6.14 cycles after the slip and rose again 71.14 cycles after
+       it, at code 55
 
-The slip cases fail. Since a window counts towards ``lock`` only when it is
-consistent, the first window after a slip, whose decisions are mixed, drops
-``lock`` at once. The rerun of the search fires only on the third window
-that moves the code the same way while ``lock`` is high, so it never
-fires, and tracking alone cannot take back a count slip, which is no
-frequency error. The controller bench's slip cases pass because the
-behavioural stand-in gives eight agreeing decisions from the first window
-on. The fix is to count same-direction moves in tracking whether or not
-``lock`` is high, and to rerun the search on the third, with a controller
-case whose first window after the slip is mixed. It is not made yet.
+The slip cases failed at first. Since a window counts towards ``lock`` only
+when it is consistent, the first window after a slip, whose decisions are
+mixed, dropped ``lock`` at once. The rerun of the search fired only on the
+third window that moved the code the same way while ``lock`` was high, so it
+never fired, and the code walked one LSB a window (55 to 51 with the
+reference later, 55 to 60 with it earlier) with no lock in the 48 cycles
+run. Tracking alone cannot take back a count slip, which is no frequency
+error. The controller bench's slip cases passed because the behavioural
+stand-in gave eight agreeing decisions from the first window on.
+
+The tracker now counts same-direction moves from the first lock after a
+search on, whether or not ``lock`` is still high, and reruns the search on
+the third. The controller bench gained a slip three and four cycles into a
+window in each direction, whose first window is mixed. The previous tracker
+fails those two cases (the search is not rerun and the code walks 36 and 42
+LSB), and the present one passes them, with lock back 64 cycles after the
+drop, against 88 allowed (the 64 of the specification's lock time and three
+windows that tell a slip from a drift). The slip runs were lengthened to 96
+cycles after the slip and took about 95 minutes of wall time each on a
+loaded machine.
 
 Lock bench read-out of a run that never locks
 ---------------------------------------------

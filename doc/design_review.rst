@@ -119,13 +119,15 @@ Second review
      - After a slipped ring cycle the divider's eight-edge group no longer
        matches the reference period, and tracking walks the code away.
      - high
-     - After lock, a third window that moves the code the same way drops
-       ``lock`` and reruns the search, which clears the divider under
-       ``hold``.
-     - The controller bench's slip cases, one each way, and
-       ``lock_slip_late`` and ``lock_slip_early`` (``make lock-cases``) on
-       the transistors, which fail: ``lock`` falls and the search is not
-       rerun (design notes).
+     - After a first lock, a third window that moves the code the same way
+       reruns the search, which clears the divider under ``hold``, whether
+       or not the mixed first window after the slip has already dropped
+       ``lock``.
+     - The controller bench's slip cases, at a window's start and three or
+       four cycles into it, each way, and ``lock_slip_late`` and
+       ``lock_slip_early`` (``make lock-cases``) on the transistors at
+       typical 1.2 V: lock falls about 6 cycles after the slip and rises
+       again about 71 cycles after it, at the same code.
    * - 2
      - A late tap one step beyond the centre, with 60 ps of skew, lets the
        code toggle between neighbouring codes.

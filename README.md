@@ -66,9 +66,10 @@ not run, and `doc/crossings.rst` holds what each run printed: start-up, the
 DAC and the jitter estimate hold there, while the first ring misses
 `lock_range_below` at four crossings and the code range at three.
 `make lock-cases` showed that a ring started from the inverted stall state
-locks at the same code and clock phase, and that after a slipped cycle the
-tracker drops `lock` and does not find it again, which is open (design
-notes, "Lock from the other stall phase and after a slipped cycle").
+locks at the same code and clock phase, and that after a slipped cycle each
+way the tracker drops `lock`, reruns the search and locks again about 71
+cycles after the slip at the same code (design notes, "Lock from the other
+stall phase and after a slipped cycle").
 
 ## CPU time
 
