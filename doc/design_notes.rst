@@ -417,7 +417,7 @@ from rail to rail through the main inverter and the latch. At the code-0
 current its frequency falls 1.58 to 2.56 times from 0.9 V to 1.32 V, and no
 code range brackets 200 MHz at every point. A second ring was designed and
 run alone with its loads and a bench bias current. It is not yet in the
-design, because its pulse generator is not built (see the section above).
+design (section "Second ring in the whole circuit").
 
 =====================  ====================================================
 part                   second ring
@@ -520,71 +520,79 @@ had a whole run.
 Second ring in the whole circuit
 --------------------------------
 
-The shared-rail ring (section above) was merged with the rest of the circuit
-on a development line that is not yet in the design. Its blocks were each
-brought to their own bench, and the whole circuit does not lock yet. All
-figures are schematic, nominal, one ``signoff sim`` run each.
-
-- DAC. With a 4/3 um master the code step 64 to 192 was still outside
-  0.25 LSB 200 ns after the step at the slow corner, because the source
-  tails followed ``itune`` by about 35 mV and kicked the 57-unit gate line
-  through their gate-drain capacitance. Every source now has a cascode
-  (0.15 um a unit, 0.5 um long), the switches are 0.08 um a unit, and the
-  master is 5/2.5 um in eight fingers. ``dac_settle`` at the slow corner,
-  with ``itune`` loaded by the whole core, then gave 16.9 ns (64 to 192) and
-  7.7 ns (127 to 128). ``dac`` met ``dac_monotonic`` over 20 samples at
-  every corner (smallest step 0.259 LSB at slow), but one sample costs about
-  49 s of CPU against 13.5 s before, because of the cascode nodes.
-- Ring on that master. Code 0 runs 120.3 to 173.9 MHz and code 255 232.9 to
-  311.4 MHz over the seven corner and supply points, and every point locked
-  a bench pulse 1.5% either side. The frequency sigma over 10 samples was
-  2.13% at fast 1.32 V, code 0, and 2.63% at slow 0.9 V, code 255, above the
-  2% aimed for, while the bracket still holds by 9.4% and 10.9%.
-- Pulse generator. Its replica stage now sits on a starved rail with a
-  standing load of two held-on ring pull-downs, so the rail sits where the
-  running ring's rail sits (0.54 against 0.54 V at typical 1.2 V, code 0),
-  and it is biased from a copy of ``vbp`` with no device on ``itune``. The
-  pulse comes 1.42 to 2.43 ns after the reference edge and lasts 0.85 to
-  1.34 ns over the six points. The reference-synchronous step on ``itune``
-  is 1.08 to 1.44 mV and on ``vbp`` 0.56 to 1.08 mV, against the 1 mV aimed
-  for. ``lockrange`` (on the 4/3 um master) gave 4% or more below at every
-  corner and 2.13% (typical), 2.30% (slow) and 1.63% (fast) above.
-- Divider and comparator. ``count_flop`` replaces ``sg13g2_dfrbp_1`` in the
-  divider and in the comparator's copy of the flag flip-flop, which takes
-  the divider from 190 to 122 devices and the comparator from 139 to 107.
-  Both dividers flag the same counted edges at 200 MHz from slow 0.9 V to
-  fast 1.32 V.
-
-Whole-circuit ``lock`` runs on that line, typical 1.2 V unless named:
+The shared-rail ring of the section above was rebuilt with its blocks and
+brought together on a development line, which the history of the design
+holds as commit f430a83 (merged without its changes). The design keeps the
+first ring, because the whole circuit on the second ring locks at only one
+of four ``lock`` points run. The detailed notes of each block are in that
+commit's design notes. All figures are schematic at nominal, one run each.
 
 .. list-table::
    :header-rows: 1
 
-   * - blocks
-     - result
-   * - second ring, first pulse generator and comparator
-     - no lock in 80 cycles at typical 1.2 V, slow 0.9 V, fast 0.9 V and
-       fast 1.32 V, ratio 7.426, 7.449, 7.505 and 7.247, about 31 CPU-minutes
-       to the 80th cycle on a loaded machine
-   * - the same with ``count_flop`` and a restorer copy in the comparator
-     - no lock, search ended at code 97 with the ring 3.2% slow
-       (``free_error_pct``), 2155 s of CPU in all
-   * - all of the above with the cascoded DAC and the new pulse generator
-     - stopped at 490 ns, in the first search trial, with "Timestep too
-       small" on the load supply's branch, also when run again with
-       ``rshunt=1e12`` (433 s of CPU)
+   * - block
+     - result on the development line
+   * - ``ring_core``
+     - code 0 runs 120.8 to 174.0 MHz and code 255 233.3 to 311.4 MHz at
+       the six corner and supply points, with supply ratios of 0.940 to
+       0.998. It locks a bench pulse 1.5% either side at slow 0.9 V and
+       typical 1.2 V, but at fast 1.32 V only the slower reference (lock
+       range above between 1.0 and 1.5%). The frequency sigma over 10
+       samples is 1.69% (slow 0.9 V, code 255) and 1.75% (fast 1.32 V,
+       code 0). The sink's drain sits at 0.140 V at slow 0.9 V, code 255.
+   * - ``tune_dac``
+     - cascoded, 240-unit base: settling 11.7 ns (64 to 192) and 6.2 ns
+       (127 to 128) at slow, smallest step 0.476 LSB over 5 samples there,
+       and the planted MSB fault reads -83.9 LSB
+   * - ``pulse_gen``
+     - delay 2.39 to 4.10 ns, width 1.02 to 2.00 ns, ``lockrange`` at least
+       4% below and 2.128%, 1.961% and 1.629% above (typical, slow, fast),
+       14.7 to 26.3 uW against the 15 uW budget, and a locked step of 2.05
+       to 2.43 mV on ``itune``, which comes from stage 1's sink when the
+       switch pulls its rail down
+   * - ``divider``, ``early_late``
+     - a 17-device flip-flop takes the divider from 190 to 122 devices; the
+       drop threshold is 22.6 ps at typical 1.2 V and 28.2 ps at slow
+       1.32 V, but -436, -1422 and -168 ps at typical, slow and fast
+       0.9 V, where the switch slows more than the replica path
+   * - drawn ``ring_core``
+     - DRC and LVS clean, start-up 78.5 ns at slow on the extracted core,
+       and the planted switch-on-stage-2 fault caught by LVS; 1509.5 um2
+       and 120.8 fF of wiring, 5.1 to 8.9 fF on each ring node against the
+       1.5 fF estimate, so the extracted ring runs at 55 to 58% of the
+       schematic's frequency and code 255 reaches 200 MHz only at fast
+   * - bench CPU
+     - ``dac`` 4.4 to 5.7 s a sample from ten operating points (51 to 92 s
+       with 256), agreeing within 0.003 LSB; ``coderange`` 34 to 39 s a
+       point
 
-The cause is the comparator's clock path, which is built from full-swing
-gates and does not follow the pulse generator or the ring. The timing deck
-(ring, pulse generator, divider and comparator, 12 s a point) put the drop
-threshold 315 ps before tracking's zero-error instant at typical 1.2 V, and
-the centre tap 1.26 ns before the search's. The search's zero-error
-instant lies up to 2.7 ns from tracking's, because a ring released
-from ``hold`` restarts at the end of the pulse where the pulse overlaps the
-fall of ``hold`` and at that fall where it does not. The fix in progress
-takes the comparator's clock from the pulse generator's replica path, so
-that the sampling instant moves with the pulse. Until the whole circuit
-locks at every point on the second ring, the design keeps the first ring.
+Whole-circuit ``lock`` runs on the development line:
+
+=============  =====================================================  ===========
+point          result                                                 power
+=============  =====================================================  ===========
+fast 1.32 V    lock after 54.26 cycles at code 42, ratio 7.999998,    232.4 uW
+               code span 0, period deviation 139.1 ps, duty 56.6 to
+               57.5%, ring 0.41% slow at the settled code
+typical 1.2 V  search ended at code 113, tracking moved the code down  168.8 uW
+               one LSB a window to 105 by cycle 80, no lock
+typical 0.9 V  search ended at 127, down to 121 by cycle 80, no lock   102.5 uW
+slow 0.9 V     search ended at 205, down to 197 by cycle 80, no lock   105.1 uW
+=============  =====================================================  ===========
+
+A probe at typical 1.2 V with the code held and the taps alternating as in
+tracking put code 104 between the taps (the early tap read late by 50 ps,
+the late tap early) and code 112 early on both, so tracking's band is where
+it should be. The search ends fast because its centre tap samples 0.6 to
+1.1 ns before the search's own zero-error instant: a ring released from
+``hold`` at the end of the pulse reaches its eighth edge 0.3 to 1.0 ns
+sooner than a tracked ring, and the centre tap, a chain of delay gates from
+the reference, follows neither. Tracking then needs one window a code. The
+fix is a centre tap that follows the search's release, together with a drop
+threshold that follows the switch at 0.9 V. A first run of the whole
+circuit on that line also stopped at 490 ns with "Timestep too small" on a
+bench supply's branch, which feeds only leakage between edges; the lock
+decks there set ``abstol=1e-10``, which cleared it.
 
 Lock from the other stall phase and after a slipped cycle
 ---------------------------------------------------------

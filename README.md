@@ -71,6 +71,12 @@ way the tracker drops `lock`, reruns the search and locks again about 71
 cycles after the slip at the same code (design notes, "Lock from the other
 stall phase and after a slipped cycle").
 
+A second, shared-rail ring with its DAC, pulse generator, divider,
+comparator and drawn core was brought together on a development line, which
+the history holds as commit f430a83. It is not in the design yet, because
+the whole circuit on it locks at only one of four `lock` points run (design
+notes, "Second ring in the whole circuit").
+
 ## CPU time
 
 The last whole `.ci/run` on a clean clone, made on the commit before the
