@@ -30,13 +30,15 @@ Xdut iref code0 code1 code2 code3 code4 code5 code6 code7 itune vdd_dac 0 tune_d
 
 * Load itune with the ring master
 Vsense itune master 0
-Xmaster master master 0 0 sg13_lv_nmos w=8u l=1u
+Xmaster master master 0 0 sg13_lv_nmos w=5u l=2.5u ng=8
 
 .control
 * Start every operating point with gmin stepping, because Newton from zero fails once a
 * driver output is high. Tighten reltol, because a monotonicity margin of a fraction of
 * an LSB must be resolved.
-option noopiter reltol=1e-5
+* Tighten vntol as well. With the cascoded sources, the default let one code of a
+* mismatch sample stop 4 LSB off its true current while no node moved by 1 uV.
+option noopiter reltol=1e-5 vntol=1e-8
 
 * Keep results in the constant plot
 set curplot = const

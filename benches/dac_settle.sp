@@ -28,9 +28,9 @@ Xdrv7 code7 b7 vdd 0 sg13g2_buf_1
 
 Xdut iref code0 code1 code2 code3 code4 code5 code6 code7 itune vdd_dac 0 tune_dac
 
-* Load itune with the ring master
-Vsense itune master 0
-Xmaster master master 0 0 sg13_lv_nmos w=8u l=1u
+* Load itune with the whole ring core, held as during a search step
+Vsense itune itune_ring 0
+Xring itune_ring vdd vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd 0 ring_core
 
 .control
 * Start every operating point with gmin stepping, because Newton from zero fails once a

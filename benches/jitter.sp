@@ -25,7 +25,7 @@ xdrv7 code7 high vdrive 0 sg13g2_buf_1
 * Opened ring, with every node but n1 set by the bench so that the half-stage
 * driving n1 stands alone with its real bias, supply and gate load
 xdac iref code0 code1 code2 code3 code4 code5 code6 code7 itune vdd 0 tune_dac
-xring itune off vbp p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 ring_core
+xring itune off vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd 0 ring_core
 voff off 0 0
 vinput input 0 dc {vdd / 2} ac 1
 vp1 p1 input 0
@@ -38,7 +38,7 @@ vn4 n4 input 0
 
 * Free-running copy for the edge slope, started by a short pulse on its injection switch
 xdacfree ireffree code0 code1 code2 code3 code4 code5 code6 code7 itunefree vdd 0 tune_dac
-xfree itunefree kick vbpfree fp1 fn1 fp2 fn2 fp3 fn3 fp4 fn4 vdd 0 ring_core
+xfree itunefree kick vbpfree fp1 fn1 fp2 fn2 fp3 fn3 fp4 fn4 ftap2 ftap2_b ftap4 ftap4_b vdd 0 ring_core
 vkick kick_src 0 pulse({vdd} 0 1n 0.2n 0.2n 1 2)
 xdrvkick kick kick_src vdrive 0 sg13g2_buf_1
 

@@ -73,7 +73,7 @@ let startup_op_ns = 0
 let startup_hold_ns = 0
 let peak_op_pct = 0
 let peak_hold_pct = 0
-save v(vdd) v(xdut.p1) v(xdut.n1) v(xdut.p3) v(xdut.n3) v(hold)
+save v(vdd) v(xdut.p1) v(xdut.n1) v(xdut.p3) v(xdut.n3) v(xdut.tap2) v(xdut.tap2_b) v(xdut.tap4) v(xdut.tap4_b) v(hold)
 
 * Find the operating point with hold low
 echo progress: operating point with hold low
@@ -117,20 +117,26 @@ while case lt 2
       let begin = vecmin(released * time + (1 - released))
     end
 
-    * Time full swing on stages 1 and 3
-    * The threshold is 90% of the supply, or 90% of the stage's own peak over
-    * the last 20 ns when that is lower, so a ring that settles short of the
-    * rails is still timed. A stage whose difference keeps one sign over those
-    * 20 ns has stopped, or crawls below 25 MHz far under the tuning range, and
-    * counts as never reaching full swing.
+    * Time full swing at the restored taps
+    * The ring's own nodes never reach the rails, so the swing is taken at the
+    * restorer outputs that the divider and the output buffer see. The threshold
+    * is 90% of the supply, or 90% of the tap pair's own peak over the last 20 ns
+    * when that is lower, so a ring that settles short of the rails is still
+    * timed. A pair whose difference keeps one sign over those 20 ns has stopped,
+    * or crawls below 25 MHz far under the tuning range, and counts as never
+    * reaching full swing.
     let latest = 0
     let settled = 1
     let lowest_peak = 10
     let count = length(time)
     let tail = time ge (finish - 20e-9)
-    let stage = 1
-    while stage le 3
-      let diff = v(xdut.p$&stage) - v(xdut.n$&stage)
+    let stage = 2
+    while stage le 4
+      if stage = 2
+        let diff = v(xdut.tap2) - v(xdut.tap2_b)
+      else
+        let diff = v(xdut.tap4) - v(xdut.tap4_b)
+      end
       let magnitude = abs(diff)
       let peak = vecmax(magnitude * tail)
       let threshold = 0.9 * peak

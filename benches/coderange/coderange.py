@@ -38,32 +38,32 @@ SIZING_EXPONENT = 1.4
 # latches and the sweep then needs several times the iterations, while the DAC's DC
 # load is the master diode alone, which needs no supply.
 #
-# The free-running ring carries the loads of the whole top on its taps: the
-# divider's input stage with its counting inverter on p4 and n4, the output
-# buffer's input stage with its latch on p2 and n2, and the switch driven through
-# the pulse generator's hold gate. The replica stages of the pulse generator and
+# The free-running ring keeps its restorers and carries the loads of the whole
+# top on their outputs: the divider's input stage with its counting inverter on
+# tap4 and tap4_b, the output buffer's input stage with its latch on tap2 and
+# tap2_b, and the switch driven through the pulse generator's hold gate. The replica stages of the pulse generator and
 # the rest of the logic do not move the ring's period.
 CORE = f"""
 .subckt freerun_core iref code0 code1 code2 code3 code4 code5 code6 code7 hold itune_dac itune vdd vring vss
 xdac iref code0 code1 code2 code3 code4 code5 code6 code7 itune_dac vdd vss tune_dac
-xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 vring vss ring_core
+xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vring vss ring_core
 
 * switch gate through the pulse generator's hold gate, pulse input idle
 xholdinv hold_b hold vring vss sg13g2_inv_1
 xinjgate inj vring hold_b vring vss sg13g2_nand2_1
 
 * divider input stage
-xibp cnt_b p4 vring vring sg13_lv_pmos w=1.2u l=0.13u
-xibn cnt_b p4 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xidp dummy_b n4 vring vring sg13_lv_pmos w=1.2u l=0.13u
-xidn dummy_b n4 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xibp cnt_b tap4 vring vring sg13_lv_pmos w=1.2u l=0.13u
+xibn cnt_b tap4 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xidp dummy_b tap4_b vring vring sg13_lv_pmos w=1.2u l=0.13u
+xidn dummy_b tap4_b vss vss sg13_lv_nmos w=0.6u l=0.13u
 xic cnt_clk cnt_b vring vss sg13g2_inv_1
 
 * output buffer input stage and its latch
-xpp sp_b p2 vring vring sg13_lv_pmos w=1.2u l=0.13u
-xpn sp_b p2 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xnp sn_b n2 vring vring sg13_lv_pmos w=1.2u l=0.13u
-xnn sn_b n2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xpp sp_b tap2 vring vring sg13_lv_pmos w=1.2u l=0.13u
+xpn sp_b tap2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnp sn_b tap2_b vring vring sg13_lv_pmos w=1.2u l=0.13u
+xnn sn_b tap2_b vss vss sg13_lv_nmos w=0.6u l=0.13u
 xs1 set_q sp_b set_qb vring vss sg13g2_nand2_1
 xs2 set_qb sn_b set_q vring vss sg13g2_nand2_1
 .ends freerun_core

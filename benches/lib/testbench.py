@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 
 # Inner nets that benches probe, named once so that a renamed ring node is one edit
-COUNTED = "p4"
+COUNTED = "tap4"
 COUNTED_PROBE = f"v(xdut.{COUNTED})"
 
 TARGET_HZ = 200e6

@@ -42,13 +42,13 @@ CORE = """
 .subckt lock_core ref_in iref code0 code1 code2 code3 code4 code5 code6 code7 inj_en hold vdd vss
 xref ref_in ref_b ref_clk vdd vss ref_buffer
 xdac iref code0 code1 code2 code3 code4 code5 code6 code7 itune vdd vss tune_dac
-xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 vdd vss ring_core
+xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd vss ring_core
 xpulse ref_clk ref_b inj_en hold itune vbp inj vdd vss pulse_gen
 
 * output buffer and divider stand-in
-xout p2 n2 clk_out vdd vss out_buffer
+xout tap2 tap2_b clk_out vdd vss out_buffer
 cclkwire clk_out vss 20f
-xdivin p4 n4 divin_out vdd vss out_buffer
+xdivin tap4 tap4_b divin_out vdd vss out_buffer
 
 * comparator gates on ref_b
 xcmpinv cmp_inv ref_b vdd vss sg13g2_inv_1

@@ -57,12 +57,12 @@ save v(vdd) v(itune) v(inj) v(tap4) v(tap4_b) v(tap2) v(p1) v(n1) v(xring.rail_n
 * Free run, released from hold at 5 ns
 echo progress: free run
 alter vhold pwl = [ 0 1.5 5n 1.5 5.05n 0 1 0 ]
-tran 20p 200n 0 20p
+tran 20p 300n 0 20p
 let const.supply = v(vdd)[0]
 let const.ibias = @iitune[dc]
 let half = 0.5 * const.supply
-meas tran edge_a when v(tap4)=$&half rise=5 td=60n
-meas tran edge_b when v(tap4)=$&half rise=25 td=60n
+meas tran edge_a when v(tap4)=$&half rise=5 td=40n
+meas tran edge_b when v(tap4)=$&half rise=25 td=40n
 let const.freq_mhz = 20 / (edge_b - edge_a) / 1e6
 meas tran rail_n_avg avg v(xring.rail_n) from=$&edge_a to=$&edge_b
 meas tran rail_1_avg avg v(xring.rail_1) from=$&edge_a to=$&edge_b
@@ -79,11 +79,16 @@ let const.node_high_v = node_hi
 destroy
 setplot const
 print supply ibias freq_mhz rail_n_v rail_1_v node_low_v node_high_v tap_low_v tap_high_v
+if freq_mhz le 0
+  echo error: the ring did not run free
+  quit 1
+end
 
 * Inject once every eight periods at 1.5 % either side
 * Each run holds the ring for 20 ns at its end, so the rails are read in hold too.
+let inject = 1
 let cycles = 22
-let case = 0
+let case = 2 * (1 - inject)
 let locked_fast = 0
 let locked_slow = 0
 while case lt 2
@@ -118,7 +123,9 @@ while case lt 2
   end
   let spread_ps = (vecmax(delays) - vecmin(delays)) * 1e12
   let drift_ps = (delays[9] - delays[0]) / 9 * 1e12
-  print delays spread_ps drift_ps
+  let delay_first_ps = delays[0] * 1e12
+  let delay_last_ps = delays[9] * 1e12
+  print delay_first_ps delay_last_ps spread_ps drift_ps
 
   * Rails during one pulse and during the hold
   let pulse_at = first + (cycles - 2) * tref

@@ -1,11 +1,15 @@
 #!/bin/bash
 # Ring core bench at one corner, supply and bias current
-# usage: benches/ring/run.sh CORNER VDD IBIAS OUT
+# usage: benches/ring/run.sh CORNER VDD IBIAS OUT [free]
 set -e
 corner=$1
 vdd=$2
 ibias=$3
 out=$4
+inject=1
+if [ "$5" = free ]; then
+  inject=0
+fi
 root=$(cd "$(dirname "$0")/../.." && pwd)
 
 case $corner in
@@ -25,7 +29,7 @@ models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
   echo ".lib $models/cornerCAP.lib cap_$rc"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
-  tail -n +2 "$root/benches/ring/ring.sp" | sed "s/^.param ibias=.*/.param ibias=$ibias/"
+  tail -n +2 "$root/benches/ring/ring.sp" | sed "s/^.param ibias=.*/.param ibias=$ibias/; s/^let inject = 1/let inject = $inject/"
 } > "$out/run.sp"
 osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
 cat > "$out/.spiceinit" <<INIT
@@ -42,4 +46,4 @@ INIT
 # Run it
 echo "progress: ring bench $corner $vdd V $ibias"
 cd "$out" && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1
-grep -E "^(supply|ibias|freq|rail|node|tap|locked|drift|run_|pulse_|hold_|spread|delays)|progress" run.log || true
+grep -E "^(supply|ibias|freq_mhz|rail_._v|node_|tap_|locked|drift|run_|pulse_|hold_|spread|delay_)[a-z0-9_]* = |progress|rror" run.log || true
