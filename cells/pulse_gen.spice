@@ -1,75 +1,72 @@
 * Injection pulse generator
 
-.subckt pulse_gen ref_buf ref_b inj_en hold itune vbp inj vdd vss
+.subckt pulse_gen ref_buf ref_b inj_en hold vbp inj replica vdd vss
 
-* replica of three ring stages, rising input to falling output like the injected edge
-* The two extra stages delay the pulse past the search's sampling instant, because a ring
-* released from hold reaches its eighth edge about 1 ns sooner than a ring held in lock.
-xsp1a sp1a vbp vdd vdd sg13_lv_pmos w=20u l=1u       ; ring stage copy from here on
-xsn1a sn1a itune vss vss sg13_lv_nmos w=10u l=1u
-xmp1a rep1_n ref_buf sp1a vdd sg13_lv_pmos w=1.2u l=0.13u
-xmn1a rep1_n ref_buf sn1a vss sg13_lv_nmos w=0.6u l=0.13u
-xlp1a rep1_n rep1_p sp1a vdd sg13_lv_pmos w=0.6u l=0.13u
-xln1a rep1_n rep1_p sn1a vss sg13_lv_nmos w=0.3u l=0.13u
-xsp1b sp1b vbp vdd vdd sg13_lv_pmos w=20u l=1u
-xsn1b sn1b itune vss vss sg13_lv_nmos w=10u l=1u
-xmp1b rep1_p ref_b sp1b vdd sg13_lv_pmos w=1.2u l=0.13u
-xmn1b rep1_p ref_b sn1b vss sg13_lv_nmos w=0.6u l=0.13u
-xlp1b rep1_p rep1_n sp1b vdd sg13_lv_pmos w=0.6u l=0.13u
-xln1b rep1_p rep1_n sn1b vss sg13_lv_nmos w=0.3u l=0.13u
-cw1a rep1_n vss 1.5f
-cw1b rep1_p vss 1.5f
-xsp2a sp2a vbp vdd vdd sg13_lv_pmos w=20u l=1u
-xsn2a sn2a itune vss vss sg13_lv_nmos w=10u l=1u
-xmp2a rep2_n rep1_p sp2a vdd sg13_lv_pmos w=1.2u l=0.13u
-xmn2a rep2_n rep1_p sn2a vss sg13_lv_nmos w=0.6u l=0.13u
-xlp2a rep2_n rep2_p sp2a vdd sg13_lv_pmos w=0.6u l=0.13u
-xln2a rep2_n rep2_p sn2a vss sg13_lv_nmos w=0.3u l=0.13u
-xsp2b sp2b vbp vdd vdd sg13_lv_pmos w=20u l=1u
-xsn2b sn2b itune vss vss sg13_lv_nmos w=10u l=1u
-xmp2b rep2_p rep1_n sp2b vdd sg13_lv_pmos w=1.2u l=0.13u
-xmn2b rep2_p rep1_n sn2b vss sg13_lv_nmos w=0.6u l=0.13u
-xlp2b rep2_p rep2_n sp2b vdd sg13_lv_pmos w=0.6u l=0.13u
-xln2b rep2_p rep2_n sn2b vss sg13_lv_nmos w=0.3u l=0.13u
-cw2a rep2_n vss 1.5f
-cw2b rep2_p vss 1.5f
-xsp3a sp3a vbp vdd vdd sg13_lv_pmos w=20u l=1u
-xsn3a sn3a itune vss vss sg13_lv_nmos w=10u l=1u
-xmp3a rep_n rep2_p sp3a vdd sg13_lv_pmos w=1.2u l=0.13u
-xmn3a rep_n rep2_p sn3a vss sg13_lv_nmos w=0.6u l=0.13u
-xlp3a rep_n rep_p sp3a vdd sg13_lv_pmos w=0.6u l=0.13u
-xln3a rep_n rep_p sn3a vss sg13_lv_nmos w=0.3u l=0.13u
-xsp3b sp3b vbp vdd vdd sg13_lv_pmos w=20u l=1u
-xsn3b sn3b itune vss vss sg13_lv_nmos w=10u l=1u
-xmp3b rep_p rep2_n sp3b vdd sg13_lv_pmos w=1.2u l=0.13u
-xmn3b rep_p rep2_n sn3b vss sg13_lv_nmos w=0.6u l=0.13u
-xlp3b rep_p rep_n sp3b vdd sg13_lv_pmos w=0.6u l=0.13u
-xln3b rep_p rep_n sn3b vss sg13_lv_nmos w=0.3u l=0.13u
-cw3a rep_n vss 1.5f
-cw3b rep_p vss 1.5f
+* bias copy of vbp
+* The copy's drain sits on a diode of its own and nothing in this cell switches on
+* itune or vbp, so the reference edges leave the ring's bias alone.
+xcopy nbias vbp vdd vdd sg13_lv_pmos w=0.25u l=1u             ; quarter of the restorer master, an eighth of itune
+xmaster nbias nbias vss vss sg13_lv_nmos w=0.625u l=2.5u      ; one finger of the tuning master, same density
 
-* next-stage gate load on the last replica outputs
-xdpa vdd rep_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u    ; gates only, like the next stage's main inverter
-xdna vss rep_n vss vss sg13_lv_nmos w=0.6u l=0.13u
-xdpb vdd rep_p vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xdnb vss rep_p vss vss sg13_lv_nmos w=0.6u l=0.13u
+* replica rail, sink and standing load
+* A rail with no standing current falls to vss between reference edges, and the
+* replica's delay is then set by the rail's charging. The held-on pull-down keeps
+* the rail near the running ring's rail.
+xrsink rrail nbias vss vss sg13_lv_nmos w=1.875u l=2.5u ng=3  ; 0.375 of the tuning master, as stage 1's sink
+xrload vdd vdd rrail vss sg13_lv_nmos w=0.3u l=0.13u          ; held-on ring latch pull-down, rail near the ring's
 
-* delayed reference, then two starved stages for the width
-xid ref_d rep_n vdd vss sg13g2_inv_1
-xs1p w1s ref_d s1p vdd sg13_lv_pmos w=1.2u l=0.13u    ; starved like a ring half-stage
-xs1n w1s ref_d s1n vss sg13_lv_nmos w=0.6u l=0.13u
-xs1sp s1p vbp vdd vdd sg13_lv_pmos w=10u l=1u     ; half current, stretches the pulse
-xs1sn s1n itune vss vss sg13_lv_nmos w=5u l=1u
-xs2p w2s w1s s2p vdd sg13_lv_pmos w=1.2u l=0.13u
-xs2n w2s w1s s2n vss sg13_lv_nmos w=0.6u l=0.13u
-xs2sp s2p vbp vdd vdd sg13_lv_pmos w=10u l=1u
-xs2sn s2n itune vss vss sg13_lv_nmos w=5u l=1u
-cws1 w1s vss 1.5f                                     ; estimated wire load
-cws2 w2s vss 1.5f
-xiw ref_dd_b w2s vdd vss sg13g2_inv_1
+* replica stage
+xpaa ra_n ref_buf vdd vdd sg13_lv_pmos w=1.2u l=0.13u         ; ring main inverter
+xnaa ra_n ref_buf rrail vss sg13_lv_nmos w=0.6u l=0.13u
+xlpaa ra_n ra_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u           ; ring latch
+xlnaa ra_n ra_p rrail vss sg13_lv_nmos w=0.3u l=0.13u
+xpab ra_p ref_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xnab ra_p ref_b rrail vss sg13_lv_nmos w=0.6u l=0.13u
+xlpab ra_p ra_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xlnab ra_p ra_n rrail vss sg13_lv_nmos w=0.3u l=0.13u
+cwra_n ra_n vss 1.5f                                          ; ring node wire estimate
+cwra_p ra_p vss 1.5f
 
-* gating and hold
-xnp pulse_n ref_d ref_dd_b inj_en vdd vss sg13g2_nand3_1
-xih hold_b hold vdd vss sg13g2_inv_1
-xno inj pulse_n hold_b vdd vss sg13g2_nand2_1          ; switch on for the pulse or for hold
+* replica restorer
+* The input PMOS devices are on at the rail's level and off at vdd, so the keepers
+* only have to hold the state, and no current flows between edges.
+xrpa rout_b ra_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2      ; on at the rail's level, off at vdd
+xrpb rout ra_p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+xrna rout_b rout vss vss sg13_lv_nmos w=0.15u l=1u            ; cross-coupled keepers, far weaker than the inputs
+xrnb rout rout_b vss vss sg13_lv_nmos w=0.15u l=1u
+xrinv1 rep_b rout_b vdd vss sg13g2_inv_1
+xrinv2 replica rep_b vdd vss sg13g2_inv_1
+
+* width rail, sink and standing load
+xwsink wrail nbias vss vss sg13_lv_nmos w=3.75u l=2.5u ng=6   ; twice the replica sink, sets the pulse width
+xwload vdd vdd wrail vss sg13_lv_nmos w=0.3u l=0.13u          ; held-on ring latch pull-down
+
+* width stage
+xpwa w_n replica vdd vdd sg13_lv_pmos w=1.2u l=0.13u         ; ring stage sizes
+xnwa w_n replica wrail vss sg13_lv_nmos w=0.6u l=0.13u
+xlpwa w_n w_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xlnwa w_n w_p wrail vss sg13_lv_nmos w=0.3u l=0.13u
+xpwb w_p rep_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xnwb w_p rep_b wrail vss sg13_lv_nmos w=0.6u l=0.13u
+xlpwb w_p w_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xlnwb w_p w_n wrail vss sg13_lv_nmos w=0.3u l=0.13u
+
+* width restorer
+xwpa wout_b w_p vdd vdd sg13_lv_pmos w=1u l=0.13u            ; light load on the width stage
+xwpb wout w_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xwna wout_b wout vss vss sg13_lv_nmos w=0.15u l=1u
+xwnb wout wout_b vss vss sg13_lv_nmos w=0.15u l=1u
+xwinv wid_b wout vdd vss sg13g2_inv_1
+
+* hold kept to the end of the releasing cycle's pulse
+* The latch closes on the reference's rise, before hold falls, and keeps the switch
+* on until the width line ends that cycle's pulse, also with inj_en low. A ring
+* released from hold then restarts where a tracked ring restarts.
+xkeep keep hold ref_b vdd vss sg13g2_dlhq_1                   ; transparent while the reference is low
+xkeepn keep_n keep wid_b vdd vss sg13g2_nand2_1
+
+* gating
+xpulse pulse_n replica wid_b inj_en vdd vss sg13g2_nand3_1
+xholdb hold_b hold vdd vss sg13g2_inv_1
+xinj inj pulse_n keep_n hold_b vdd vss sg13g2_nand3_1         ; switch on for the pulse, hold or the kept hold
 .ends pulse_gen
