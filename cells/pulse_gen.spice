@@ -62,7 +62,10 @@ xwinv wid_b wout vdd vss sg13g2_inv_1
 * The latch closes on the reference's rise, before hold falls, and keeps the switch
 * on until the width line ends that cycle's pulse, also with inj_en low. A ring
 * released from hold then restarts where a tracked ring restarts.
-xkeep keep hold ref_b vdd vss sg13g2_dlhq_1                   ; transparent while the reference is low
+xkeepset keep_set_n hold ref_b vdd vss sg13g2_nand2_1         ; latch open while the reference is low
+xkeepclr keep_clr_n hold_b ref_b vdd vss sg13g2_nand2_1
+xkeepq keep keep_set_n keep_b vdd vss sg13g2_nand2_1
+xkeepqb keep_b keep_clr_n keep vdd vss sg13g2_nand2_1
 xkeepn keep_n keep wid_b vdd vss sg13g2_nand2_1
 
 * gating

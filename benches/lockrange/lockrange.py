@@ -42,18 +42,20 @@ CORE = """
 .subckt lock_core ref_in iref code0 code1 code2 code3 code4 code5 code6 code7 inj_en hold vdd vss
 xref ref_in ref_b ref_clk vdd vss ref_buffer
 xdac iref code0 code1 code2 code3 code4 code5 code6 code7 itune vdd vss tune_dac
-xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 vdd vss ring_core
-xpulse ref_clk ref_b inj_en hold itune vbp inj vdd vss pulse_gen
+xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd vss ring_core
+xpulse ref_clk ref_b inj_en hold vbp inj replica vdd vss pulse_gen
 
-* output buffer and divider stand-in
-xout p2 n2 clk_out vdd vss out_buffer
+* output buffer and divider stand-in on the restored taps
+xout tap2 tap2_b clk_out vdd vss out_buffer
 cclkwire clk_out vss 20f
-xdivin p4 n4 divin_out vdd vss out_buffer
+xdivin tap4 tap4_b divin_out vdd vss out_buffer
 
-* comparator gates on ref_b
+* comparator gates on ref_b and its input buffer on replica
 xcmpinv cmp_inv ref_b vdd vss sg13g2_inv_1
 xcmpdly cmp_late ref_b vdd vss sg13g2_dlygate4sd3_1
 xcmpnand cmp_rst ref_b vdd vdd vss sg13g2_nand2_1
+xreploadp rep_load replica vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xreploadn rep_load replica vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends lock_core
 """
 
