@@ -5,7 +5,10 @@
 * bias copy of vbp
 * The copy's drain sits on a diode of its own and nothing in this cell switches on
 * itune or vbp, so the reference edges leave the ring's bias alone.
-xcopy nbias vbp vdd vdd sg13_lv_pmos w=0.25u l=1u             ; quarter of the restorer master, an eighth of itune
+xcopy1 copy1 vbp vdd vdd sg13_lv_pmos w=1u l=1u               ; four restorer-master units in series, an eighth of itune
+xcopy2 copy2 vbp copy1 vdd sg13_lv_pmos w=1u l=1u
+xcopy3 copy3 vbp copy2 vdd sg13_lv_pmos w=1u l=1u
+xcopy4 nbias vbp copy3 vdd sg13_lv_pmos w=1u l=1u
 xmaster nbias nbias vss vss sg13_lv_nmos w=0.625u l=2.5u      ; one finger of the tuning master, same density
 
 * replica rail, sink and standing load

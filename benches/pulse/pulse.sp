@@ -4,7 +4,7 @@ Birch-Lock injection pulse and its bias disturbance
 vdd vdd 0 {vdd}
 vpulse vdd_pulse 0 {vdd}
 
-* Tuning current forced near the middle of the code range
+* Tuning current, set near 200 MHz by the deck
 iitune 0 itune 12u
 
 * Reference through 50 ohm and the reference buffer
@@ -43,6 +43,7 @@ let ring_rail_n_v = 0
 let locked_error_ps = 0
 let power_uw = 0
 let reference = 0
+let itune_ua = 12
 save v(vdd) v(p1) v(n1) v(ref_clk) v(replica) v(inj) v(itune) v(vbp) i(vpulse)
 save v(xpulse.rrail) v(xring.rail_1) v(xring.rail_n)
 
@@ -80,13 +81,26 @@ end
 let replica_ratio = replica_end[1] / replica_end[0]
 let ring_ratio = ring_end[1] / ring_end[0]
 
-* Run the free ring at the corner's supply, injection off
-echo progress: free ring with the reference running, injection off
+* Bring the free ring near 200 MHz at the corner's supply
+* One step scales the current by the frequency error, because the shared-rail
+* ring's frequency is close to linear in its current.
+echo progress: free ring at 12 uA, injection off
 let level = supply
 alter vdd dc = $&level
 alter vpulse dc = $&level
 alter vref pulse = [ 0 $&level 10n 0.5n 0.5n 19.5n 40n ]
 alter vhold pwl = [ 0 $&level 5n $&level 5.5n 0 ]
+tran 20p 60n 0 20p
+meas tran ring_a when v(p1)=v(n1) rise=1 td=30n
+meas tran ring_b when v(p1)=v(n1) rise=5 td=30n
+let const.itune_ua = 12 * 200e6 * (ring_b - ring_a) / 4
+destroy
+setplot const
+let current = itune_ua * 1e-6
+alter iitune dc = $&current
+
+* Run the free ring at that current with the reference running, injection off
+echo progress: free ring near 200 MHz, injection off
 tran 20p 100n 0 20p
 let half = level / 2
 meas tran ring_a when v(p1)=v(n1) rise=1 td=60n
@@ -196,7 +210,7 @@ let const.vbp_locked_mv = (highest_b - lowest_b) * 1000
 destroy
 setplot const
 
-print ring_mhz ring_ratio replica_ratio replica_ns
+print itune_ua ring_mhz ring_ratio replica_ratio replica_ns
 print reference delay_ns width_ns locked_error_ps
 print itune_free_mv vbp_free_mv itune_locked_mv vbp_locked_mv
 print replica_rail_v ring_rail_1_v ring_rail_n_v
