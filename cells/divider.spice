@@ -14,9 +14,9 @@ xih hold_b hold vdd vss sg13g2_inv_1
 xfr flag_rst_b hold clear vdd vss sg13g2_nor2_1
 
 * three-bit synchronous counter
-xq0 q0 q0_b cnt_clk q0_b hold_b vdd vss sg13g2_dfrbp_1
-xq1 q1 q1_b cnt_clk d1 hold_b vdd vss sg13g2_dfrbp_1
-xq2 q2 q2_b cnt_clk d2 hold_b vdd vss sg13g2_dfrbp_1
+xq0 q0 q0_b cnt_clk q0_b hold_b vdd vss count_flop
+xq1 q1 q1_b cnt_clk d1 hold_b vdd vss count_flop
+xq2 q2 q2_b cnt_clk d2 hold_b vdd vss count_flop
 xx1 d1 q0 q1 vdd vss sg13g2_xor2_1
 xa01 q01 q0 q1 vdd vss sg13g2_and2_1
 xx2 d2 q01 q2 vdd vss sg13g2_xor2_1
@@ -24,7 +24,7 @@ xx2 d2 q01 q2 vdd vss sg13g2_xor2_1
 * sticky flag, set on the edge that wraps the count
 xa012 wrap q01 q2 vdd vss sg13g2_and2_1
 xfo dflag wrap count_flag vdd vss sg13g2_or2_1
-xfl count_flag flag_b cnt_clk dflag flag_rst_b vdd vss sg13g2_dfrbp_1
+xfl count_flag flag_b cnt_clk dflag flag_rst_b vdd vss count_flop
 
 * word clock driver for eight flip-flop clock pins
 xw1 word_b q2 vdd vss sg13g2_inv_1
