@@ -39,13 +39,13 @@ xclk clk_cmp ne nc nl vdd vss sg13g2_nand3_1
 * held back by that much to put the early tap just after it.
 xfa fa count_flag vdd vdd vss sg13g2_nand2_1
 xfb fb fa vdd vdd vdd vss sg13g2_nand3_1
-xf1p f1 fb vdd vdd sg13_lv_pmos w=0.3u l=0.4u            ; long channel for a slow stage
-xf1n f1 fb vss vss sg13_lv_nmos w=0.15u l=0.4u
+xf1p f1 fb vdd vdd sg13_lv_pmos w=0.3u l=0.45u           ; long channel for a slow stage
+xf1n f1 fb vss vss sg13_lv_nmos w=0.15u l=0.45u
 xf2 flag_late f1 vdd vss sg13g2_inv_1
 xga ga flag_b vdd vdd vss sg13g2_nand2_1
 xgb gb ga vdd vdd vdd vss sg13g2_nand3_1
-xg1p g1 gb vdd vdd sg13_lv_pmos w=0.3u l=0.4u
-xg1n g1 gb vss vss sg13_lv_nmos w=0.15u l=0.4u
+xg1p g1 gb vdd vdd sg13_lv_pmos w=0.3u l=0.45u
+xg1n g1 gb vss vss sg13_lv_nmos w=0.15u l=0.45u
 xg2 flag_b_late g1 vdd vss sg13g2_inv_1
 
 * StrongARM latch

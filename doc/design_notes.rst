@@ -644,3 +644,165 @@ points that never lock, so those rows had no value there. The end time now
 comes from the ``lock`` column. The mended read-out gave, on the waveforms
 that run had saved, no lock in 80 cycles, codes 0, 0 and 115, ratios
 8.999998, 8.991565 and 7.997200, and a code span of 0 at all three.
+
+Divider and comparator
+----------------------
+
+The divider counts with ``count_flop``, a rising-edge single-phase flip-flop
+of 17 devices with an active-low reset that cuts the precharge and pulls the
+evaluated node low, so that ``q`` is low while ``hold`` is on. Its three
+stages keep their state on gate charge for at most half a ring period while
+the ring runs. The divider has 122 devices (190 with ``sg13g2_dfrbp_1``).
+You can compare it with the standard-cell divider by running
+``benches/timing/run.sh benches/timing/divider.sp CORNER VDD FOLDER``. The
+deck drives both dividers with a 200 MHz restored tap, releases ``hold`` at
+10 ns, clears the flag at 80 ns and holds again in the middle of a count at
+140 ns. Both dividers set the flag after clock edges 10, 18 and 38 and raise
+``word_clk`` after edges 6, 14, 22 and 34 at every point below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - flag after the counted edge, ``count_flop`` / standard cell
+     - ``word_clk`` after its edge, ``count_flop`` / standard cell
+   * - typical, 1.2 V, 27 C
+     - 198.7 / 320.5 ps
+     - 378.3 / 474.8 ps
+   * - slow, 0.9 V, -20 C
+     - 519.1 / 914.3 ps
+     - 1019.6 / 1329.1 ps
+   * - fast, 1.32 V, 85 C
+     - 143.2 / 223.0 ps
+     - 270.9 / 335.3 ps
+
+The comparator takes its clock from the pulse generator's restored replica:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - ``ref_b``, ``ref_buf``
+     - in
+     - buffered reference, ``ref_buf`` resets the flip-flop copy while low
+   * - ``replica``
+     - in
+     - the pulse generator's restored replica output
+   * - ``count_flag``, ``flag_b``
+     - in
+     - the divider's sticky flag and its complement
+   * - ``tap_sel0``, ``tap_sel1``
+     - in
+     - 00 early tap, 01 centre tap, 10 late tap
+   * - ``clear``
+     - out
+     - clears the divider's flag after each decision
+   * - ``early``
+     - out
+     - the latched decision, high when the flag was set before the tap
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+The replica passes through a copy of the divider's input buffer, loaded like
+the divider's clock line, and clocks a copy of the flag flip-flop, whose
+output is the early tap. Two long-channel stages give the late tap about
+230 ps later at typical 1.2 V. The centre tap comes from ``ref_buf`` through
+four delay gates. NAND gates select the tap, and the flag and its complement
+pass through the same NAND gates and one long-channel stage before the
+StrongARM latch, which puts the early tap just after the zero-error instant
+at typical 1.2 V.
+
+The timing testbench (``timing``) runs the ring, the pulse generator, the
+divider and the comparator with a fixed tuning current for each corner. The
+ring is released from ``hold`` with the reference low, and the divider's
+count of six, delayed by an RC for each corner and supply, places the one
+reference edge so that the pulse forces the eighth counted edge shortly
+after its zero-error instant. The zero-error instant is the forced ring's
+second following edge carried back by two natural periods. Each threshold
+is the tap's clock edge less the flag path's delay, against that instant.
+The bench fails when the pulse does not force the edge. A maximum step of
+25 ps instead of 50 ps moved the thresholds at typical 1.2 V by 3 ps.
+Figures below are schematic, nominal, with the ring core and pulse
+generator of the shared-rail line at their first versions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - drop threshold
+     - late threshold
+     - centre tap
+     - zero-error instant before the pulse
+     - CPU
+   * - typical, 1.2 V
+     - 42.4 ps
+     - 272.0 ps
+     - -1156.6 ps
+     - 388.5 ps
+     - 29.2 s
+   * - typical, 0.9 V
+     - -363.6 ps
+     - 30.4 ps
+     - -1100.1 ps
+     - 344.5 ps
+     - 27.1 s
+   * - typical, 1.32 V
+     - 76.3 ps
+     - 277.3 ps
+     - -1207.5 ps
+     - 366.1 ps
+     - 31.6 s
+   * - slow, 0.9 V
+     - -1179.7 ps
+     - -611.3 ps
+     - -2295.9 ps
+     - -185.5 ps
+     - 26.2 s
+   * - slow, 1.32 V
+     - 40.7 ps
+     - 283.9 ps
+     - -1576.2 ps
+     - 373.8 ps
+     - 35.5 s
+   * - fast, 0.9 V
+     - -122.0 ps
+     - 175.7 ps
+     - -525.1 ps
+     - 387.8 ps
+     - 26.0 s
+   * - fast, 1.32 V
+     - 24.6 ps
+     - 201.3 ps
+     - -889.2 ps
+     - 285.4 ps
+     - 33.9 s
+
+``drop_threshold`` is met at typical 1.2 V and at slow and fast 1.32 V, and
+missed at every 0.9 V point and at typical 1.32 V. The replica rises about
+250 ps after the zero-error instant at typical 1.2 V but about 570 ps before
+it at slow 0.9 V, because the zero-error instant is set by how fast the
+switch pulls ``p1`` low, and the switch slows far more at 0.9 V than the
+replica does. The flag's long-channel stage also slows at 0.9 V, which
+moves every low-supply threshold earlier. No delay made of gates follows
+both, so the clock path must contain the injection itself: a copy of the
+switch on a replica node in the pulse generator's replica path, after which
+the flag's fixed stage can go. The comparator's ports carry no bias, so the
+identical copy of the tap restorer that the shared-rail review (S3) asks for
+cannot be built inside it either. This is the first attempt on the row.
+
+With the present pulse generator, a ring released from ``hold`` restarts at
+the end of the pulse, and its eighth edge at 200 MHz came about 1.2 ns
+before tracking's zero-error instant at typical 1.2 V, where the centre tap
+sits. If the ring restarts at the fall of ``hold`` instead, the eighth edge
+comes about 3 ns before the next reference edge, ahead of any clock that
+the comparator can derive from that edge. The centre tap is not checked at
+the other points.
+
+The bench point costs 26 to 36 s of CPU against 10 s. Gear with a relative
+tolerance of 1e-3 and a 100 ps maximum step took 15 s but moved the drop
+threshold by 16 ps. The comparator has 141 devices (139 before), because
+the flag path's copy of the select gates and the centre tap's delay gates
+outweigh the flip-flop that the copy saves.

@@ -42,9 +42,11 @@ after = edges[edges > counted]
 before = edges[edges <= counted]
 print(f"reference edge at {ref_edge * 1e9:.3f} ns, pulse at {pulse * 1e9:.3f} ns, counted edge at {counted * 1e9:.3f} ns")
 
-# Take the zero-error instant from the first edge after the forced one
+# Take the zero-error instant from the second edge after the forced one
+# The first period after the pulse is still about 14 ps short at typical, so the
+# instant is carried back from the second edge.
 period = np.mean(np.diff(before[-4:]))
-zero_error = after[0] - period
+zero_error = after[1] - 2 * period
 forced = counted + period - after[0]
 print(f"natural_period_ps = {period * 1e12:.1f}")
 print(f"forced_by_ps = {forced * 1e12:.1f}")

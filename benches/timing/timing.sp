@@ -21,8 +21,8 @@ xdsel1 tap_sel1 0 vdrive 0 sg13g2_buf_1
 bcount count6 0 v = v(xdiv.q1) * v(xdiv.q2) / {vdd}
 bdelay count6 count6_late i = (v(count6) - v(count6_late)) / (temper < 0 ? {rdelay_slow} : (temper > 50 ? {rdelay_fast} : {rdelay_typical}))
 .param rdelay_typical = {9.18k + 3.4k * (min(vdd, 1.2) - 0.9) + 1k * (max(vdd, 1.2) - 1.2)}
-.param rdelay_slow = {6.64k + 6.14k * (vdd - 0.9)}
-.param rdelay_fast = {9.9k + 1.52k * (vdd - 0.9)}
+.param rdelay_slow = {6.9k + 6.57k * (vdd - 0.9)}
+.param rdelay_fast = {10.15k + 1.55k * (vdd - 0.9)}
 cdelay count6_late 0 1p
 bset set_b 0 v = {vdd} / 2 * (1 - tanh(1000 * (v(count6_late) - {vdd} / 2)))
 vclr clr_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
