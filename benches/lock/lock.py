@@ -30,7 +30,12 @@ CYCLES = LOCK_LIMIT + AFTER_LOCK
 # agreed with Gear at 5 ps within 2 ps. The trapezoidal rule stalled in the search
 # of the tracked run, so period and duty come from a run of their own at the
 # settled code, with the code moved by one LSB and back inside the window.
-WINDOW_METHOD = "method=trap reltol=1e-3"
+WINDOW_METHOD = "method=trap reltol=1e-3 abstol=1e-10"
+
+# Newton stalled on the branch current of a bench supply that feeds only leakage
+# between edges (timestep too small at a reference edge), so the current tolerance
+# is set a hundred times above the default, far below the circuit's own currents.
+LOCK_METHOD = testbench.GEAR + " abstol=1e-10"
 WINDOW_STOP = 330e-9
 WINDOW_STEP = 25e-12
 WINDOW_START = 170e-9
@@ -66,7 +71,7 @@ def instruments(vdd):
             + testbench.bias() + testbench.loads() + testbench.top())
 
 
-def run(name, title, body, control, options=testbench.GEAR):
+def run(name, title, body, control, options=LOCK_METHOD):
     try:
         return testbench.run(BENCH, name, testbench.deck(title, body, control, options))
     except testbench.BenchError as error:
