@@ -9,7 +9,7 @@ VENV := build/venv
 PACKAGES := pytest==9.2.0 numpy==2.4.6
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tracker sim test unit dcosim controller signoff crossings lock-cases clean
+.PHONY: all setup tracker layout layout-picture sim test unit dcosim controller signoff crossings lock-cases clean
 
 all: tracker
 
@@ -29,6 +29,22 @@ tracker: $(TRACKER)
 
 $(TRACKER): rtl/freq_tracker.sv benches/lib/build_tracker.sh
 	bash benches/lib/build_tracker.sh
+
+# draw the ring core in Magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ring_core.gds
+
+build/layout/ring_core.gds: layout/ring_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring_core.tcl < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@grep '^progress' build/layout/magic.log
+	@test -s $@
+
+# draw the picture of the ring core for the design notes
+layout-picture: build/layout/ring_core.gds
+	$(or $(PYTHON_EXE),python3) layout/ring_core_png.py $< doc/ring_core_layout.png 900
 
 # run the lock bench at the typical corner, 1.2 V
 sim: setup tracker

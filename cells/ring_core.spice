@@ -59,16 +59,6 @@ xmn4b p4 n3 rail_n vss sg13_lv_nmos w=0.6u l=0.13u
 xlp4b p4 n4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xln4b p4 n4 rail_n vss sg13_lv_nmos w=0.3u l=0.13u
 
-* estimated wire loads
-cwp1 p1 vss 1.5f
-cwn1 n1 vss 1.5f
-cwp2 p2 vss 1.5f
-cwn2 n2 vss 1.5f
-cwp3 p3 vss 1.5f
-cwn3 n3 vss 1.5f
-cwp4 p4 vss 1.5f
-cwn4 n4 vss 1.5f
-
 * restorer to tap4
 * Each restorer senses its pair with the opposite node on the diode side, so the
 * inverter after the mirror output gives the named node's polarity.
