@@ -53,10 +53,10 @@ set devices {
 
 # Restorers: prefix, slot of the first device, diode-side input, output-side input, output
 set restorers {
-    t4  0  n4 p4 tap4
-    t4b 4  p4 n4 tap4_b
-    t2  9  n2 p2 tap2
-    t2b 13 p2 n2 tap2_b
+    t2  0  n2 p2 tap2
+    t2b 4  p2 n2 tap2_b
+    t4  9  n4 p4 tap4
+    t4b 13 p4 n4 tap4_b
 }
 foreach {prefix base diode_in mid_in output} $restorers {
     lappend devices \
@@ -69,25 +69,54 @@ foreach {prefix base diode_in mid_in output} $restorers {
         x${prefix}_in   n 0.5 0.13 1 rest_n [expr {$base + 3}] 0 $output ${prefix}_mid vss
 }
 
-# Rows from bottom to top: name, type, slot pitch (0 packs by width)
+# Rows: name, type, gate side (1 up, -1 down), slot pitch (0 packs by width), left edge
+# The ring sits to the right of the restorers' left edge, so stages 2 and 4 lie
+# under the restorers that sense them.
 set rows {
-    bias_n n 0
-    ring_n n 1.6
-    ring_p p 1.6
-    rest_n n 2.2
-    rest_p p 2.2
+    bias_n n -1 0   2.0
+    ring_n n  1 1.1 5.0
+    ring_p p -1 1.1 5.0
+    rest_p p -1 2.0 2.0
+    rest_n n  1 2.0 2.0
+}
+
+# Bands from bottom to top
+# The two halves of every ring inverter face one gate channel, so each ring
+# node needs one long track, and the restorers face the ring across their own
+# gate channel. Every other channel serves one row, or two rows whose pins at
+# one x carry the same net.
+set bands {
+    channel bias_n_gate
+    row     bias_n
+    channel bias_n_diffusion
+    channel ring_n_diffusion
+    row     ring_n
+    channel ring_gate
+    row     ring_p
+    channel ring_p_diffusion
+    channel rest_p_gate
+    row     rest_p
+    channel rest_diffusion
+    row     rest_n
+    channel rest_n_gate
+}
+set channel_of_row {
+    bias_n {bias_n_gate bias_n_diffusion}
+    ring_n {ring_gate ring_n_diffusion}
+    ring_p {ring_gate ring_p_diffusion}
+    rest_p {rest_p_gate rest_diffusion}
+    rest_n {rest_n_gate rest_diffusion}
 }
 
 set ports {itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd vss}
 
 # Wiring grid in um
 set track_pitch 0.5
-set column_pitch 0.5
+set column_pitch 1.0
 set wire 0.2
 set pad 0.3
 set cut 0.2
-set margin 0.8
-set row_left 2.0
+set margin 0.6
 
 # Keep the generated cells beside the top cell
 set here [pwd]
@@ -124,6 +153,9 @@ proc segment {layer x1 y1 x2 y2} {
 }
 
 # Generate one cell per distinct device and read its labels
+# The gate contact sits 0.06 um further out than the kit's default, because the
+# default leaves the gate pad's Metal1 0.135 um from the contact strips of a
+# 0.3 um device.
 proc device_cell {type w l nf gate_up} {
     global here cell_labels cell_box
     set generator [expr {$type eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
@@ -149,8 +181,8 @@ proc device_cell {type w l nf gate_up} {
     return $name
 }
 
-# Collect pins as net, x, y, direction (+1 up, -1 down), side and layer
-proc device_pins {name cell x y flip gate_dir drain gate source} {
+# Collect pins as net, x, y, direction (1 up, -1 down), kind and layer
+proc device_pins {cell x y flip gate_dir drain gate source} {
     global cell_labels
     set sign [expr {$flip ? -1 : 1}]
     set pins {}
@@ -165,14 +197,13 @@ proc device_pins {name cell x y flip gate_dir drain gate source} {
     }
     set diffusion [lsort -real -index 0 $diffusion]
 
-    # Fill in the last drain of an even finger count, which the generator leaves unlabelled
+    # Add the last drain of an even finger count, which the generator leaves unlabelled
     if {[llength $diffusion] > 1} {
         set first [lindex $diffusion 0]
-        set second [lindex $diffusion 1]
-        set step [expr {[lindex $second 0] - [lindex $first 0]}]
+        set step [expr {[lindex $diffusion 1 0] - [lindex $first 0]}]
         set last [lindex $diffusion end]
-        set lx [expr {[lindex $last 0] + $step}]
-        if {[string match S* [lindex $last 3]] && [string match D0 [lindex $first 3]]} {
+        if {[string match S* [lindex $last 3]] && [lindex $first 3] eq "D0"} {
+            set lx [expr {[lindex $last 0] + $step}]
             lappend diffusion [list $lx [expr {$x + $sign * $lx}] [lindex $last 2] D]
         }
     }
@@ -184,13 +215,10 @@ proc device_pins {name cell x y flip gate_dir drain gate source} {
     return $pins
 }
 
-# Place the devices row by row
-set bands {}
-set all_pins {}
+# Place the devices in each row
 set block_right 0.0
-foreach {row type pitch} $rows {
-    set gate_up [expr {$type eq "p"}]
-    set gate_dir [expr {$gate_up ? 1 : -1}]
+foreach {row type gate_dir pitch row_left} $rows {
+    set gate_up [expr {$gate_dir > 0}]
     set members {}
     foreach {name dtype w l nf drow slot flip drain gate source} $devices {
         if {$drow eq $row} {
@@ -202,98 +230,85 @@ foreach {row type pitch} $rows {
     set placed {}
     set half_height 0.0
     set x $row_left
+    set right $row_left
     foreach member $members {
         lassign $member slot name dtype w l nf flip drain gate source
         set cell [device_cell $dtype $w $l $nf $gate_up]
         lassign $cell_box($cell) llx lly urx ury
         set half_height [expr {max($half_height, -$lly, $ury)}]
         if {$pitch > 0} {
-            set cx [expr {$row_left + $pitch * $slot - $llx}]
+            set cx [expr {$row_left + $pitch * ($slot + 0.5)}]
         } else {
             set cx [expr {$x - $llx}]
             set x [expr {$cx + $urx + 1.0}]
         }
-        lappend placed [list $name $cell $cx $flip $drain $gate $source $llx $urx]
+        set right [expr {max($right, $cx + $urx)}]
+        lappend placed [list $name $cell $cx $flip $drain $gate $source]
     }
-    dict set row_info $row [list $type $gate_dir $half_height $placed]
+    dict set row_info $row [list $type $gate_dir $half_height $right $placed $row_left]
 }
 
-# Stack the bands: gate channel, row, tap, diffusion channel, in the order the row faces
-proc channel_tracks {pins} {
-    set nets {}
-    foreach pin $pins {
-        set net [lindex $pin 0]
-        if {[lsearch -exact $nets $net] < 0} {
-            lappend nets $net
-        }
-    }
-    return $nets
-}
-
-set stack {}
-foreach {row type pitch} $rows {
-    lassign [dict get $row_info $row] type gate_dir half_height placed
-    set gate_pins {}
-    set diffusion_pins {}
+# Gather the pins of every channel, with one tap pin a row
+foreach {row type gate_dir pitch row_left} $rows {
+    lassign [dict get $row_info $row] type gate_dir half_height right placed
+    lassign [dict get $channel_of_row $row] gate_channel diffusion_channel
+    dict lappend channel_pins $gate_channel
+    dict lappend channel_pins $diffusion_channel
     foreach entry $placed {
         lassign $entry name cell cx flip drain gate source
-        foreach pin [device_pins $name $cell $cx 0.0 $flip $gate_dir $drain $gate $source] {
+        foreach pin [device_pins $cell $cx 0.0 $flip $gate_dir $drain $gate $source] {
+            lappend pin $row
             if {[lindex $pin 4] eq "gate"} {
-                lappend gate_pins $pin
+                dict lappend channel_pins $gate_channel $pin
             } else {
-                lappend diffusion_pins $pin
+                dict lappend channel_pins $diffusion_channel $pin
             }
         }
     }
-    set tap_pin [list [expr {$type eq "p" ? "vdd" : "vss"}] [expr {$row_left - 1.0}] 0.0 [expr {-$gate_dir}] tap metal1]
-    lappend diffusion_pins $tap_pin
-    set gate_channel [list channel ${row}_gate $gate_pins]
-    set row_band [list row $row $half_height]
-    set diffusion_channel [list channel ${row}_diffusion $diffusion_pins]
-    if {$gate_dir < 0} {
-        lappend stack $gate_channel $row_band $diffusion_channel
-    } else {
-        lappend stack $diffusion_channel $row_band $gate_channel
-    }
+    set tap_net [expr {$type eq "p" ? "vdd" : "vss"}]
+    dict lappend channel_pins $diffusion_channel [list $tap_net [expr {$row_left - 1.0}] 0.0 [expr {-$gate_dir}] tap metal1 $row]
 }
 
-# Give every net of a channel its own track, in order of first appearance
-set channel_index 0
-foreach band $stack {
-    lassign $band kind name content
+# Number the channels from the bottom
+set index 0
+foreach {kind name} $bands {
     if {$kind eq "channel"} {
-        set tracks [channel_tracks $content]
-        dict set channels $name [list $channel_index $tracks $content]
-        incr channel_index
+        dict set channel_index $name $index
+        incr index
     }
 }
 
-# Link the channels of a net with one Metal4 column, kept clear of other columns
-set columns {}
-dict for {name info} $channels {
-    lassign $info index tracks pins
-    foreach net $tracks {
-        dict lappend net_channels $net $index
-        foreach pin $pins {
-            if {[lindex $pin 0] eq $net} {
-                dict lappend net_x $net [lindex $pin 1]
-            }
+# Link the channels of a net with one Metal4 column, clear of the other columns
+set net_channels {}
+set net_x {}
+dict for {name pins} $channel_pins {
+    foreach pin $pins {
+        set net [lindex $pin 0]
+        dict lappend net_x $net [lindex $pin 1]
+        if {![dict exists $net_channels $net] || [lsearch -exact [dict get $net_channels $net] $name] < 0} {
+            dict lappend net_channels $net $name
         }
     }
 }
-dict for {net indices} $net_channels {
-    if {[llength $indices] < 2} {
+set columns {}
+set column_x {}
+foreach net [lsort [dict keys $net_channels]] {
+    set names [dict get $net_channels $net]
+    if {[llength $names] < 2} {
         continue
+    }
+    set indices {}
+    foreach name $names {
+        lappend indices [dict get $channel_index $name]
     }
     set low [tcl::mathfunc::min {*}$indices]
     set high [tcl::mathfunc::max {*}$indices]
     set xs [dict get $net_x $net]
     set centre [expr {round(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 / $column_pitch) * $column_pitch}]
     for {set step 0} {$step < 400} {incr step} {
-        set offset [expr {(($step + 1) / 2) * ($step % 2 ? 1 : -1) * $column_pitch}]
-        set x [expr {$centre + $offset}]
+        set x [expr {$centre + (($step + 1) / 2) * ($step % 2 ? 1 : -1) * $column_pitch}]
         set free 1
-        foreach {other ox olow ohigh} $columns {
+        foreach {ox olow ohigh} $columns {
             if {abs($ox - $x) < $column_pitch - 1e-6 && $olow <= $high && $ohigh >= $low} {
                 set free 0
                 break
@@ -303,45 +318,94 @@ dict for {net indices} $net_channels {
             break
         }
     }
-    lappend columns $net $x $low $high
+    lappend columns $x $low $high
     dict set column_x $net $x
 }
 
-# Set the heights: tracks, then the rows with their taps
+# Pack the tracks of each channel
+# Nets reached only from below take the lowest tracks and nets reached only from
+# above the highest, so pins of the two rows at one x never cross. Nets with
+# disjoint spans share a track.
+proc pack_tracks {pins column_x} {
+    set spans {}
+    foreach pin $pins {
+        lassign $pin net px py direction
+        dict lappend spans $net $px
+        dict lappend sides $net $direction
+    }
+    set groups {{} {} {}}
+    dict for {net xs} $spans {
+        if {[dict exists $column_x $net]} {
+            lappend xs [dict get $column_x $net]
+        }
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [expr {max([tcl::mathfunc::max {*}$xs], $low + 0.6)}]
+        set directions [lsort -unique [dict get $sides $net]]
+        if {$directions eq "1"} {
+            set group 0
+        } elseif {$directions eq "-1"} {
+            set group 2
+        } else {
+            set group 1
+        }
+        lset groups $group [concat [lindex $groups $group] [list [list $net $low $high]]]
+    }
+    set assignment {}
+    set base 0
+    foreach group $groups {
+        set ends {}
+        foreach span [lsort -real -index 1 $group] {
+            lassign $span net low high
+            set track -1
+            for {set t 0} {$t < [llength $ends]} {incr t} {
+                if {[lindex $ends $t] + 0.6 <= $low} {
+                    set track $t
+                    break
+                }
+            }
+            if {$track < 0} {
+                set track [llength $ends]
+                lappend ends $high
+            } else {
+                lset ends $track $high
+            }
+            dict set assignment $net [expr {$base + $track}]
+        }
+        incr base [llength $ends]
+    }
+    return [list $base $assignment]
+}
+
+# Set the heights of the bands
 load ring_core
 set y 0.0
-set track_y {}
-foreach band $stack {
-    lassign $band kind name content
+foreach {kind name} $bands {
     if {$kind eq "channel"} {
-        lassign [dict get $channels $name] index tracks pins
-        set y [expr {$y + $margin}]
-        foreach net $tracks {
-            dict set track_y "$name $net" $y
-            set y [expr {$y + $track_pitch}]
+        lassign [pack_tracks [dict get $channel_pins $name] $column_x] count assignment
+        set first [expr {$y + $margin}]
+        dict for {net track} $assignment {
+            dict set track_y "$name $net" [expr {$first + $track * $track_pitch}]
         }
-        set y [expr {$y - $track_pitch + $margin}]
+        set y [expr {$first + max($count - 1, 0) * $track_pitch + $margin}]
     } else {
-        set half_height $content
-        lassign [dict get $row_info $name] type gate_dir
+        lassign [dict get $row_info $name] type gate_dir half_height
         if {$gate_dir < 0} {
             set centre [expr {$y + $half_height}]
-            set tap [expr {$centre + $half_height + 0.8}]
-            set y [expr {$tap + 0.8}]
+            set tap [expr {$centre + $half_height + 0.7}]
+            set y [expr {$tap + 0.5}]
         } else {
-            set tap [expr {$y + 0.4}]
-            set centre [expr {$tap + 0.8 + $half_height}]
+            set tap [expr {$y + 0.5}]
+            set centre [expr {$tap + 0.7 + $half_height}]
             set y [expr {$centre + $half_height}]
         }
         dict set row_y $name $centre
         dict set tap_y $name $tap
     }
 }
-set block_top [expr {$y + $margin}]
 
 # Place the device instances
 dict for {row info} $row_info {
-    lassign $info type gate_dir half_height placed
+    lassign $info type gate_dir half_height right placed
     set centre [dict get $row_y $row]
     foreach entry $placed {
         lassign $entry name cell cx flip
@@ -352,45 +416,45 @@ dict for {row info} $row_info {
             getcell $cell child 0 0 parent $cx $centre
         }
         identify $name
-        set block_right [expr {max($block_right, $cx + 1.5)}]
     }
 }
 select clear
 
 # Draw the taps, with an n-well over every PMOS row
-set tap_left [expr {$row_left - 1.5}]
 dict for {row info} $row_info {
-    lassign $info type gate_dir half_height
+    lassign $info type gate_dir half_height right placed row_left
+    set tap_left [expr {$row_left - 1.5}]
+    set tap_right [expr {$right + 0.5}]
     set tap [dict get $tap_y $row]
     set centre [dict get $row_y $row]
     set diffusion [expr {$type eq "p" ? "nsd" : "psd"}]
     set contact [expr {$type eq "p" ? "nsc" : "psc"}]
-    box ${tap_left}um [expr {$tap - 0.2}]um ${block_right}um [expr {$tap + 0.2}]um
+    box ${tap_left}um [expr {$tap - 0.2}]um ${tap_right}um [expr {$tap + 0.2}]um
     paint $diffusion
-    box [expr {$tap_left + 0.1}]um [expr {$tap - 0.08}]um [expr {$block_right - 0.1}]um [expr {$tap + 0.08}]um
+    box [expr {$tap_left + 0.1}]um [expr {$tap - 0.08}]um [expr {$tap_right - 0.1}]um [expr {$tap + 0.08}]um
     paint $contact
-    box [expr {$tap_left + 0.05}]um [expr {$tap - 0.13}]um [expr {$block_right - 0.05}]um [expr {$tap + 0.13}]um
+    box [expr {$tap_left + 0.05}]um [expr {$tap - 0.13}]um [expr {$tap_right - 0.05}]um [expr {$tap + 0.13}]um
     paint metal1
     if {$type eq "p"} {
         set low [expr {min($tap, $centre - $half_height) - 0.5}]
         set high [expr {max($tap, $centre + $half_height) + 0.5}]
-        box [expr {$tap_left - 0.4}]um ${low}um [expr {$block_right + 0.4}]um ${high}um
+        box [expr {$tap_left - 0.4}]um ${low}um [expr {$tap_right + 0.4}]um ${high}um
         paint nwell
     }
 }
 
 # Wire every pin to its track
-dict for {name info} $channels {
-    lassign $info index tracks pins
-    set row [regsub {_(gate|diffusion)$} $name {}]
-    set centre [dict get $row_y $row]
+set track_span {}
+dict for {name pins} $channel_pins {
     set span {}
     foreach pin $pins {
-        lassign $pin net px py direction side layer
+        lassign $pin net px py direction side layer row
+        set centre [dict get $row_y $row]
         if {$side eq "tap"} {
-            set py [expr {[dict get $tap_y $row] - $centre}]
+            set py [dict get $tap_y $row]
+        } else {
+            set py [expr {$py + $centre}]
         }
-        set py [expr {$py + $centre}]
         set ty [dict get $track_y "$name $net"]
 
         # Run a drain or source out on Metal1 before the via
@@ -416,12 +480,9 @@ dict for {name info} $channels {
         }
         set ty [dict get $track_y "$name $net"]
         set left [tcl::mathfunc::min {*}$xs]
-        set right [tcl::mathfunc::max {*}$xs]
-        if {$right - $left < 0.6} {
-            set right [expr {$left + 0.6}]
-        }
+        set right [expr {max([tcl::mathfunc::max {*}$xs], $left + 0.6)}]
         segment metal3 $left $ty $right $ty
-        dict set track_span "$name $net" [list [tcl::mathfunc::min {*}$xs] $ty]
+        dict set track_span "$name $net" [list $left $ty]
     }
 }
 
@@ -465,8 +526,7 @@ puts "progress: ring_core is [lindex $size 0] um by [lindex $size 1] um"
 drc catchup
 drc check
 drc catchup
-set errors [drc list count total]
-puts "progress: Magic DRC reports $errors"
+puts "progress: Magic DRC reports [drc list count total]"
 save ring_core
 gds write ring_core.gds
 puts "progress: wrote $here/ring_core.gds"
