@@ -1,7 +1,7 @@
 # Ring core layout
 
 # Devices: name, type, finger width, length, fingers, row, slot, flip, drain, gate, source
-# Slots are grid positions in the ring and restorer rows, and order in the bias row.
+# Slots are grid positions in the ring and restorer rows, and order in the mirror rows.
 # The b half of every stage and the dummy are flipped, so each pair is drawn as mirror images.
 set devices {
     xinj         n 2.0   0.13 1 ring_n 0 0 p1     inj      vss
@@ -43,10 +43,10 @@ set devices {
     xln4b        n 0.3   0.13 1 ring_n 16 1 p4    n4       rail_n
     xmn4b        n 0.6   0.13 1 ring_n 17 1 p4    n3       rail_n
 
-    xsink1       n 0.625 2.5  3 bias_n 0 0 rail_1 itune    vss
-    xsink        n 0.625 2.5  9 bias_n 1 0 rail_n itune    vss
-    xmaster      n 0.625 2.5  8 bias_n 2 0 itune  itune    vss
-    xbias        n 0.625 2.5  4 bias_n 3 0 vbp    itune    vss
+    xsink1       n 0.625 2.5  3 sink_n 0 0 rail_1 itune    vss
+    xsink        n 0.625 2.5  9 sink_n 1 0 rail_n itune    vss
+    xmaster      n 0.625 2.5  8 master_n 0 0 itune itune   vss
+    xbias        n 0.625 2.5  4 master_n 1 0 vbp   itune   vss
 
     xbias_master p 1.0   1.0  1 rest_p 8 0 vbp    vbp      vdd
 }
@@ -73,11 +73,12 @@ foreach {prefix base diode_in mid_in output} $restorers {
 # The ring sits to the right of the restorers' left edge, so stages 2 and 4 lie
 # under the restorers that sense them.
 set rows {
-    bias_n n -1 0   2.0
-    ring_n n  1 1.1 5.0
-    ring_p p -1 1.1 5.0
-    rest_p p -1 2.0 2.0
-    rest_n n  1 2.0 2.0
+    master_n n  1 0   2.0
+    sink_n   n -1 0   2.0
+    ring_n   n  1 1.1 5.0
+    ring_p   p -1 1.1 5.0
+    rest_p   p -1 2.0 2.0
+    rest_n   n  1 2.0 2.0
 }
 
 # Bands from bottom to top
@@ -86,9 +87,11 @@ set rows {
 # gate channel. Every other channel serves one row, or two rows whose pins at
 # one x carry the same net.
 set bands {
-    channel bias_n_gate
-    row     bias_n
-    channel bias_n_diffusion
+    channel master_n_diffusion
+    row     master_n
+    channel mirror_gate
+    row     sink_n
+    channel sink_n_diffusion
     channel ring_n_diffusion
     row     ring_n
     channel ring_gate
@@ -101,7 +104,8 @@ set bands {
     channel rest_n_gate
 }
 set channel_of_row {
-    bias_n {bias_n_gate bias_n_diffusion}
+    master_n {mirror_gate master_n_diffusion}
+    sink_n {mirror_gate sink_n_diffusion}
     ring_n {ring_gate ring_n_diffusion}
     ring_p {ring_gate ring_p_diffusion}
     rest_p {rest_p_gate rest_diffusion}

@@ -44,13 +44,14 @@ for (layer, datatype), colour in colours.items():
         node.dither_pattern = 1
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
-if window:
-    view.zoom_box(db.DBox(*window))
-else:
-    view.zoom_fit()
 
-# Write the picture at the requested width
-box = view.box()
+# Frame the whole cell, or the window asked for, at the requested width
+if window:
+    box = db.DBox(*window)
+else:
+    box = view.cellview(index).cell.dbbox().enlarged(1.0, 1.0)
 height = max(1, int(width * box.height() / box.width()))
+view.resize(width, height)
+view.zoom_box(box)
 view.save_image(png, width, height)
 print(f"progress: wrote {png} ({os.path.getsize(png)} bytes)")
