@@ -69,34 +69,33 @@ foreach {prefix base diode_in mid_in output} $restorers {
         x${prefix}_in   n 0.5 0.13 1 rest_n [expr {$base + 3}] 0 $output ${prefix}_mid vss
 }
 
-# Rows: name, type, gate side (1 up, -1 down), slot pitch (0 packs by width), left edge
+# Rows: name, type, gate side (1 up, -1 down), slot pitch (0 packs by width), left edge, style
 # The ring sits to the right of the restorers' left edge, so stages 2 and 4 lie
-# under the restorers that sense them.
+# under the restorers that sense them. In a paired row the gates and drains face
+# the other row of the pair and the sources run on Metal1 to rails outside.
 set rows {
-    master_n n  1 0   2.0
-    sink_n   n -1 0   2.0
-    ring_n   n  1 1.1 5.0
-    ring_p   p -1 1.1 5.0
-    rest_p   p -1 2.0 2.0
-    rest_n   n  1 2.0 2.0
+    master_n n  1 0   2.0 channel
+    sink_n   n -1 0   2.0 channel
+    ring_n   n  1 1.1 5.0 paired
+    ring_p   p -1 1.1 5.0 paired
+    rest_p   p -1 2.0 2.0 channel
+    rest_n   n  1 2.0 2.0 channel
 }
 
 # Bands from bottom to top
-# The two halves of every ring inverter face one gate channel, so each ring
-# node needs one long track, and the restorers face the ring across their own
-# gate channel. Every other channel serves one row, or two rows whose pins at
-# one x carry the same net.
+# The two halves of every ring inverter face one channel with their gates and
+# drains, and the restorers face the ring across their own gate channel. Every
+# other channel serves one row, or two rows whose pins at one x carry the same
+# net.
 set bands {
     channel master_n_diffusion
     row     master_n
     channel mirror_gate
     row     sink_n
     channel sink_n_diffusion
-    channel ring_n_diffusion
     row     ring_n
     channel ring_gate
     row     ring_p
-    channel ring_p_diffusion
     channel rest_p_gate
     row     rest_p
     channel rest_diffusion
@@ -106,8 +105,8 @@ set bands {
 set channel_of_row {
     master_n {mirror_gate master_n_diffusion}
     sink_n {mirror_gate sink_n_diffusion}
-    ring_n {ring_gate ring_n_diffusion}
-    ring_p {ring_gate ring_p_diffusion}
+    ring_n {ring_gate sink_n_diffusion}
+    ring_p {ring_gate rest_p_gate}
     rest_p {rest_p_gate rest_diffusion}
     rest_n {rest_n_gate rest_diffusion}
 }
@@ -157,15 +156,19 @@ proc segment {layer x1 y1 x2 y2} {
 }
 
 # Generate one cell per distinct device and read its labels
-# The gate contact sits 0.06 um further out than the kit's default, because the
-# default leaves the gate pad's Metal1 0.135 um from the contact strips of a
-# 0.3 um device.
-proc device_cell {type w l nf gate_up} {
+# The gate contact sits 0.06 to 0.1 um further out than the kit's default,
+# because the default leaves the gate pad's Metal1 0.135 um from the contact
+# strips of a 0.3 um device.
+proc device_cell {type w l nf gate_up style} {
     global here cell_labels cell_box
     set generator [expr {$type eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+    if {$style eq "paired"} {
+        set vias {viasrc 0 viadrn 100 viagate 0 gate_to_polycont 0.32}
+    } else {
+        set vias {viasrc 0 viadrn 0 viagate 100 gate_to_polycont 0.28}
+    }
     set name [magic::gencell_makecell $generator w $w l $l nf $nf guard 0 \
-        topc $gate_up botc [expr {1 - $gate_up}] viasrc 0 viadrn 0 \
-        gate_to_polycont 0.28]
+        topc $gate_up botc [expr {1 - $gate_up}] {*}$vias]
     if {[info exists cell_labels($name)]} {
         return $name
     }
@@ -186,7 +189,7 @@ proc device_cell {type w l nf gate_up} {
 }
 
 # Collect pins as net, x, y, direction (1 up, -1 down), kind and layer
-proc device_pins {cell x y flip gate_dir drain gate source} {
+proc device_pins {cell x y flip gate_dir drain gate source style} {
     global cell_labels
     set sign [expr {$flip ? -1 : 1}]
     set pins {}
@@ -195,7 +198,13 @@ proc device_pins {cell x y flip gate_dir drain gate source} {
         set px [expr {$x + $sign * $lx}]
         set py [expr {$y + $ly}]
         switch -glob $label {
-            G* { lappend pins [list $gate $px $py $gate_dir gate metal2] }
+            G* {
+                if {$style eq "paired"} {
+                    lappend pins [list $gate [expr {$px + $sign * 0.3}] $py $gate_dir jog metal1 $px]
+                } else {
+                    lappend pins [list $gate $px $py $gate_dir gate metal2]
+                }
+            }
             D* - S* { lappend diffusion [list $lx $px $py $label] }
         }
     }
@@ -213,15 +222,22 @@ proc device_pins {cell x y flip gate_dir drain gate source} {
     }
     foreach entry $diffusion {
         lassign $entry lx px py label
-        set net [expr {[string match D* $label] ? $drain : $source}]
-        lappend pins [list $net $px $py [expr {-$gate_dir}] diffusion metal1]
+        set is_drain [string match D* $label]
+        set net [expr {$is_drain ? $drain : $source}]
+        if {$style ne "paired"} {
+            lappend pins [list $net $px $py [expr {-$gate_dir}] diffusion metal1]
+        } elseif {$is_drain} {
+            lappend pins [list $net $px $py $gate_dir drain metal2]
+        } else {
+            lappend pins [list $net $px $py [expr {-$gate_dir}] source metal1]
+        }
     }
     return $pins
 }
 
 # Place the devices in each row
 set block_right 0.0
-foreach {row type gate_dir pitch row_left} $rows {
+foreach {row type gate_dir pitch row_left style} $rows {
     set gate_up [expr {$gate_dir > 0}]
     set members {}
     foreach {name dtype w l nf drow slot flip drain gate source} $devices {
@@ -237,7 +253,7 @@ foreach {row type gate_dir pitch row_left} $rows {
     set right $row_left
     foreach member $members {
         lassign $member slot name dtype w l nf flip drain gate source
-        set cell [device_cell $dtype $w $l $nf $gate_up]
+        set cell [device_cell $dtype $w $l $nf $gate_up $style]
         lassign $cell_box($cell) llx lly urx ury
         set half_height [expr {max($half_height, -$lly, $ury)}]
         if {$pitch > 0} {
@@ -249,28 +265,48 @@ foreach {row type gate_dir pitch row_left} $rows {
         set right [expr {max($right, $cx + $urx)}]
         lappend placed [list $name $cell $cx $flip $drain $gate $source]
     }
-    dict set row_info $row [list $type $gate_dir $half_height $right $placed $row_left]
+    dict set row_info $row [list $type $gate_dir $half_height $right $placed $row_left $style]
 }
 
 # Gather the pins of every channel, with one tap pin a row
-foreach {row type gate_dir pitch row_left} $rows {
+set rails {}
+set source_pins {}
+set row_outer {}
+foreach {row type gate_dir pitch row_left style} $rows {
     lassign [dict get $row_info $row] type gate_dir half_height right placed
     lassign [dict get $channel_of_row $row] gate_channel diffusion_channel
     dict lappend channel_pins $gate_channel
     dict lappend channel_pins $diffusion_channel
+    set tap_net [expr {$type eq "p" ? "vdd" : "vss"}]
+    set rail_spans {}
     foreach entry $placed {
         lassign $entry name cell cx flip drain gate source
-        foreach pin [device_pins $cell $cx 0.0 $flip $gate_dir $drain $gate $source] {
-            lappend pin $row
-            if {[lindex $pin 4] eq "gate"} {
-                dict lappend channel_pins $gate_channel $pin
-            } else {
-                dict lappend channel_pins $diffusion_channel $pin
+        foreach pin [device_pins $cell $cx 0.0 $flip $gate_dir $drain $gate $source $style] {
+            set pin [linsert $pin 6 $row]
+            switch [lindex $pin 4] {
+                gate - jog - drain { dict lappend channel_pins $gate_channel $pin }
+                source {
+                    dict lappend source_pins $row $pin
+                    set net [lindex $pin 0]
+                    if {$net ne $tap_net} {
+                        dict lappend rail_spans $net [lindex $pin 1]
+                    }
+                }
+                default { dict lappend channel_pins $diffusion_channel $pin }
             }
         }
     }
-    set tap_net [expr {$type eq "p" ? "vdd" : "vss"}]
     dict lappend channel_pins $diffusion_channel [list $tap_net [expr {$row_left - 1.0}] 0.0 [expr {-$gate_dir}] tap metal1 $row]
+
+    # Give the starved sources Metal1 rails of their own between the row and its tap
+    dict for {net xs} $rail_spans {
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        dict set rails "$row $net" [list $left $right]
+        set offset [expr {-$gate_dir * ($half_height + 0.35)}]
+        dict lappend channel_pins $diffusion_channel [list $net [expr {$left + 0.15}] $offset [expr {-$gate_dir}] rail metal1 $row]
+    }
+    dict set row_outer $row [expr {$half_height + ([dict size $rail_spans] > 0 ? 1.4 : 0.7)}]
 }
 
 # Number the channels from the bottom
@@ -393,13 +429,14 @@ foreach {kind name} $bands {
         set y [expr {$first + max($count - 1, 0) * $track_pitch + $margin}]
     } else {
         lassign [dict get $row_info $name] type gate_dir half_height
+        set outer [dict get $row_outer $name]
         if {$gate_dir < 0} {
             set centre [expr {$y + $half_height}]
-            set tap [expr {$centre + $half_height + 0.7}]
+            set tap [expr {$centre + $outer}]
             set y [expr {$tap + 0.5}]
         } else {
             set tap [expr {$y + 0.5}]
-            set centre [expr {$tap + 0.7 + $half_height}]
+            set centre [expr {$tap + $outer}]
             set y [expr {$centre + $half_height}]
         }
         dict set row_y $name $centre
@@ -426,7 +463,7 @@ select clear
 
 # Draw the taps, with an n-well over every PMOS row
 dict for {row info} $row_info {
-    lassign $info type gate_dir half_height right placed row_left
+    lassign $info type gate_dir half_height right placed row_left style
     set tap_left [expr {$row_left - 1.5}]
     set tap_right [expr {$right + 0.5}]
     set tap [dict get $tap_y $row]
@@ -447,6 +484,29 @@ dict for {row info} $row_info {
     }
 }
 
+# Run the sources of the paired rows to their rails and taps
+dict for {key span} $rails {
+    lassign $key row net
+    lassign $span left right
+    set y [expr {[dict get $row_y $row] - [lindex [dict get $row_info $row] 1] * ([lindex [dict get $row_info $row] 2] + 0.35)}]
+    box ${left}um [expr {$y - 0.13}]um ${right}um [expr {$y + 0.13}]um
+    paint metal1
+}
+dict for {row pins} $source_pins {
+    lassign [dict get $row_info $row] type gate_dir half_height
+    set centre [dict get $row_y $row]
+    set tap_net [expr {$type eq "p" ? "vdd" : "vss"}]
+    foreach pin $pins {
+        lassign $pin net px py
+        if {$net eq $tap_net} {
+            set target [dict get $tap_y $row]
+        } else {
+            set target [expr {$centre - $gate_dir * ($half_height + 0.35)}]
+        }
+        segment metal1 $px [expr {$py + $centre}] $px $target
+    }
+}
+
 # Wire every pin to its track
 set track_span {}
 dict for {name pins} $channel_pins {
@@ -461,6 +521,28 @@ dict for {name pins} $channel_pins {
         }
         set ty [dict get $track_y "$name $net"]
 
+        # Bring a paired gate down on Metal1 and step it aside to its via stack
+        # The step clears the drain's Metal2 beside the gate, and the Metal2 stub
+        # is long enough for the Metal2 minimum area.
+        if {$side eq "jog"} {
+            set gx [lindex $pin 7]
+            segment metal1 $gx $py $gx $ty
+            box [expr {min($gx, $px) - 0.13}]um [expr {$ty - 0.15}]um [expr {max($gx, $px) + 0.13}]um [expr {$ty + 0.15}]um
+            paint metal1
+            box [expr {$px - 0.1}]um [expr {$ty - 0.38}]um [expr {$px + 0.1}]um [expr {$ty + 0.38}]um
+            paint metal2
+            box [expr {$px - 0.1}]um [expr {$ty - 0.1}]um [expr {$px + 0.1}]um [expr {$ty + 0.1}]um
+            paint via1
+            pad_via $px $ty metal2 metal3 via2 v h
+            dict lappend span $net $px
+            continue
+        }
+
+        # Give a paired drain a short Metal1 stub outwards for the Metal1 minimum area
+        if {$side eq "drain"} {
+            segment metal1 $px $py $px [expr {$py - $direction * 0.25}]
+        }
+
         # Run a drain or source out on Metal1 before the via
         # The generator's contact strips on narrow devices are under the Metal1
         # minimum area, and its Via1 pads there sit too close to the gate pad.
@@ -470,7 +552,7 @@ dict for {name pins} $channel_pins {
                 set py [expr {$py + $direction * 0.5}]
                 segment metal1 $px $start $px $py
             }
-            pad_via $px $py metal1 metal2 via1 [expr {$side eq "tap" ? "h" : "v"}] v
+            pad_via $px $py metal1 metal2 via1 [expr {$side in {tap rail} ? "h" : "v"}] v
         }
         segment metal2 $px $py $px $ty
         pad_via $px $ty metal2 metal3 via2 v h
