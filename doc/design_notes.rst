@@ -644,3 +644,125 @@ points that never lock, so those rows had no value there. The end time now
 comes from the ``lock`` column. The mended read-out gave, on the waveforms
 that run had saved, no lock in 80 cycles, codes 0, 0 and 115, ratios
 8.999998, 8.991565 and 7.997200, and a code span of 0 at all three.
+
+Drawn ring core
+---------------
+
+The ring core is drawn by a Magic script from a placement table. Each
+device is a cell from the kit's generator, placed in one of six rows with
+the size, slot and nets that its table line gives, so a size change is one
+edit to that table. From the bottom the rows are the tuning master with the
+restorer bias device, the two rail sinks, the ring's NMOS and PMOS halves,
+and the restorers' PMOS and NMOS halves. Every net runs on a Metal3 track
+in the channel between two rows and on one Metal4 column between channels.
+In the ring rows the gates and drains of both halves face one channel, and
+the sources run on Metal1 to the ``vdd`` tap and to the ``rail_1`` and
+``rail_n`` rails under the NMOS row.
+
+The matching that the circuit relies on is kept as follows:
+
+- The a and b halves of every stage are mirror images about the stage's
+  centre, and the four stages are drawn alike in one row.
+- The four restorers are drawn alike, with the restorer master between the
+  second and the third, and each pair of restorers lies over the stage that
+  it senses.
+- The tuning master lies under the two sinks, beside the restorer bias
+  device, all with 2.5 um fingers.
+- The injection switch and its dummy are one cell, the dummy mirrored, side
+  by side at the start of stage 1.
+
+You build the layout with ``make layout``, which writes
+``build/layout/ring_core.gds`` and prints the cell size and Magic's own DRC
+count, and the picture below with ``make layout-picture``. You sign the
+core with ``signoff run signoff/ring_core.toml``, which needs the GDS built
+first.
+
+.. image:: ring_core_layout.png
+   :alt: Layout of the ring core
+
+The ports are labelled on Metal3 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - use
+   * - ``itune``
+     - tuning current in, the master's gate and drain
+   * - ``inj``
+     - gate of the injection switch on ``p1``
+   * - ``vbp``
+     - restorer bias, the restorer master's gate and drain
+   * - ``p1`` to ``p4``, ``n1`` to ``n4``
+     - stage outputs
+   * - ``tap2``, ``tap2_b``, ``tap4``, ``tap4_b``
+     - restored taps
+   * - ``vdd``, ``vss``
+     - supply and ground, the only substrate tap
+
+The figures below come from ``signoff run signoff/ring_core.toml``, and the
+frequencies from the ``freerun`` bench of that configuration with
+``signoff sim``, extracted with capacitance only unless marked schematic.
+Start-up is taken from the operating point and from a 20 ns hold on
+``inj``, with 8.42 uA into ``itune``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - area
+     - 1437.8 um2 (40.94 by 35.12 um)
+   * - wiring capacitance (``ring_core.wiring_fF``)
+     - 139.6 fF, of which 6.9 to 14.4 fF on each ring node
+   * - start-up at slow, 0.9 V
+     - 114.6 ns from the operating point, 10.6 ns from the hold (schematic
+       9.0 and 4.8 ns)
+   * - free-running at slow, 0.9 V, code 0 and 255 currents
+     - 63.0 and 119.0 MHz (schematic 142.2 and 277.0 MHz)
+   * - free-running at typical, 1.2 V
+     - 76.1 and 141.3 MHz (schematic 171.5 and 313.9 MHz)
+   * - free-running at fast, 1.32 V
+     - 90.9 and 164.5 MHz (schematic 204.2 and 364.5 MHz)
+
+The start-up row (200 ns at most) is met. The planted fault that draws the
+injection switch on ``p2`` is refused by LVS, as the configuration's fault
+entry requires.
+
+**Wiring capacitance of the ring nodes (open).** The schematic's estimated
+wire load was 1.5 fF a node, but the drawn ring nodes carry 6.9 to 14.4 fF,
+most of it on nodes 2 and 4, which also reach the restorers, and on the
+twist from stage 4 back to stage 1. The extracted ring runs at 44 to 45% of
+the schematic's frequency at all three corners, so the code-255 current no
+longer reaches 200 MHz at any corner. The first layout, with a channel on
+each side of every row, gave 12 to 36 fF a node. Sharing the gate channel
+of each inverter pair and placing the restorers over the stages that they
+sense gave 10 to 18 fF, and 53.5 and 101.8 MHz at slow 0.9 V. Running the
+drains into that channel as well, with the sources on Metal1 rails, gave
+the figures above. The remaining load is the
+length of the gate and drain wires between the slots of a stage, so the
+next step is a stage cell with shared diffusion and Metal1 wiring, or
+devices and tuning currents sized for about 10 fF of wiring a node, with
+the code range measured again on the extracted core.
+
+**Start-up from the operating point.** On the extracted core the operating
+point lands in the state where every device is off (all ring nodes at
+0.462 V, both rails at 5 mV, 13.3 uA from ``vdd``), while the schematic
+finds another common-mode state (``p1`` and ``n1`` at 0.852 V, ``p2`` and
+``n2`` at 0.322 V). Leaving the all-off state through the larger node
+capacitance takes 114.6 ns without noise. The row holds with 85 ns to
+spare, and the start from the hold, which is the start in use, takes
+10.6 ns.
+
+**Ideal wire loads in the schematic.** LVS refuses the schematic's
+capacitors, so the estimated wire loads were removed from
+``cells/ring_core.spice``. Until the whole circuit simulates the extracted
+core, its ring runs without them.
+
+**Gate pads of the kit's generator.** With its default gate contact, the
+generator leaves the gate pad's Metal1 0.135 um from the contact strips of a
+0.3 um device (M1.b), its drain and source strips on narrow devices are
+under the Metal1 minimum area (M1.d), and its Via1 pads there lie 0.1 um
+from the gate's Via1 pad. The script moves the gate contact 0.06 to 0.1 um
+further out and draws the drain and source vias itself at the end of a
+Metal1 run.
