@@ -84,9 +84,10 @@ set rows {
 
 # Bands from bottom to top
 # The two halves of every ring inverter face one channel with their gates and
-# drains, and the restorers face the ring across their own gate channel. Every
-# other channel serves one row, or two rows whose pins at one x carry the same
-# net.
+# drains, and the restorers face the ring across their own gate channel.
+# Where two rows share a channel, pins of different nets must never meet at one
+# x. The ring and restorer slots ensure it, but the sinks' channel, which also
+# takes the ring's rails, must be checked again after a size change.
 set bands {
     channel master_n_diffusion
     row     master_n
@@ -236,7 +237,6 @@ proc device_pins {cell x y flip gate_dir drain gate source style} {
 }
 
 # Place the devices in each row
-set block_right 0.0
 foreach {row type gate_dir pitch row_left style} $rows {
     set gate_up [expr {$gate_dir > 0}]
     set members {}
