@@ -265,6 +265,18 @@ foreach {row type gate_dir pitch row_left style} $rows {
         set right [expr {max($right, $cx + $urx)}]
         lappend placed [list $name $cell $cx $flip $drain $gate $source]
     }
+
+    # Align the gate edges of a paired row, so short devices reach the channel too
+    set aligned {}
+    foreach entry $placed {
+        lassign $cell_box([lindex $entry 1]) llx lly urx ury
+        set dy 0.0
+        if {$style eq "paired"} {
+            set dy [expr {$gate_dir > 0 ? $half_height - $ury : -$half_height - $lly}]
+        }
+        lappend aligned [concat $entry $dy]
+    }
+    set placed $aligned
     dict set row_info $row [list $type $gate_dir $half_height $right $placed $row_left $style]
 }
 
@@ -280,8 +292,8 @@ foreach {row type gate_dir pitch row_left style} $rows {
     set tap_net [expr {$type eq "p" ? "vdd" : "vss"}]
     set rail_spans {}
     foreach entry $placed {
-        lassign $entry name cell cx flip drain gate source
-        foreach pin [device_pins $cell $cx 0.0 $flip $gate_dir $drain $gate $source $style] {
+        lassign $entry name cell cx flip drain gate source dy
+        foreach pin [device_pins $cell $cx $dy $flip $gate_dir $drain $gate $source $style] {
             set pin [linsert $pin 6 $row]
             switch [lindex $pin 4] {
                 gate - jog - drain { dict lappend channel_pins $gate_channel $pin }
@@ -324,7 +336,7 @@ set net_x {}
 dict for {name pins} $channel_pins {
     foreach pin $pins {
         set net [lindex $pin 0]
-        dict lappend net_x $net [lindex $pin 1]
+        dict lappend net_x "$name $net" [lindex $pin 1]
         if {![dict exists $net_channels $net] || [lsearch -exact [dict get $net_channels $net] $name] < 0} {
             dict lappend net_channels $net $name
         }
@@ -343,8 +355,16 @@ foreach net [lsort [dict keys $net_channels]] {
     }
     set low [tcl::mathfunc::min {*}$indices]
     set high [tcl::mathfunc::max {*}$indices]
-    set xs [dict get $net_x $net]
-    set centre [expr {round(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 / $column_pitch) * $column_pitch}]
+
+    # Aim for the part of the row that every channel's pins already span
+    set common_low -1e9
+    set common_high 1e9
+    foreach name $names {
+        set xs [dict get $net_x "$name $net"]
+        set common_low [expr {max($common_low, [tcl::mathfunc::min {*}$xs])}]
+        set common_high [expr {min($common_high, [tcl::mathfunc::max {*}$xs])}]
+    }
+    set centre [expr {round(($common_low + $common_high) / 2.0 / $column_pitch) * $column_pitch}]
     for {set step 0} {$step < 400} {incr step} {
         set x [expr {$centre + (($step + 1) / 2) * ($step % 2 ? 1 : -1) * $column_pitch}]
         set free 1
@@ -363,9 +383,9 @@ foreach net [lsort [dict keys $net_channels]] {
 }
 
 # Pack the tracks of each channel
-# Nets reached only from below take the lowest tracks and nets reached only from
-# above the highest, so pins of the two rows at one x never cross. Nets with
-# disjoint spans share a track.
+# A net reached only from below must lie under every net reached from above
+# whose span it overlaps, and the reverse, so pins of the two rows at one x
+# never cross. Nets whose spans are 0.6 um apart share a track.
 proc pack_tracks {pins column_x} {
     set spans {}
     foreach pin $pins {
@@ -391,29 +411,37 @@ proc pack_tracks {pins column_x} {
         lset groups $group [concat [lindex $groups $group] [list [list $net $low $high]]]
     }
     set assignment {}
-    set base 0
-    foreach group $groups {
-        set ends {}
-        foreach span [lsort -real -index 1 $group] {
+    set placed {}
+    set count 0
+    for {set group 0} {$group < 3} {incr group} {
+        foreach span [lsort -real -index 1 [lindex $groups $group]] {
             lassign $span net low high
-            set track -1
-            for {set t 0} {$t < [llength $ends]} {incr t} {
-                if {[lindex $ends $t] + 0.6 <= $low} {
-                    set track $t
+            set floor 0
+            foreach other $placed {
+                lassign $other other_group track other_low other_high
+                if {$other_group < $group && $other_low < $high + 0.6 && $low < $other_high + 0.6} {
+                    set floor [expr {max($floor, $track + 1)}]
+                }
+            }
+            for {set track $floor} {1} {incr track} {
+                set free 1
+                foreach other $placed {
+                    lassign $other other_group other_track other_low other_high
+                    if {$other_track == $track && $other_low < $high + 0.6 && $low < $other_high + 0.6} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} {
                     break
                 }
             }
-            if {$track < 0} {
-                set track [llength $ends]
-                lappend ends $high
-            } else {
-                lset ends $track $high
-            }
-            dict set assignment $net [expr {$base + $track}]
+            lappend placed [list $group $track $low $high]
+            dict set assignment $net $track
+            set count [expr {max($count, $track + 1)}]
         }
-        incr base [llength $ends]
     }
-    return [list $base $assignment]
+    return [list $count $assignment]
 }
 
 # Set the heights of the bands
@@ -449,12 +477,13 @@ dict for {row info} $row_info {
     lassign $info type gate_dir half_height right placed
     set centre [dict get $row_y $row]
     foreach entry $placed {
-        lassign $entry name cell cx flip
+        lassign $entry name cell cx flip drain gate source dy
+        set cy [expr {$centre + $dy}]
         box 0 0 0 0
         if {$flip} {
-            getcell $cell h child 0 0 parent $cx $centre
+            getcell $cell h child 0 0 parent $cx $cy
         } else {
-            getcell $cell child 0 0 parent $cx $centre
+            getcell $cell child 0 0 parent $cx $cy
         }
         identify $name
     }
