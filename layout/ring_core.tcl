@@ -76,8 +76,8 @@ foreach {prefix base diode_in mid_in output} $restorers {
 set rows {
     master_n n  1 0   2.0 channel
     sink_n   n -1 0   2.0 channel
-    ring_n   n  1 1.1 5.0 paired
-    ring_p   p -1 1.1 5.0 paired
+    ring_n   n  1 1.3 5.0 paired
+    ring_p   p -1 1.3 5.0 paired
     rest_p   p -1 2.0 2.0 channel
     rest_n   n  1 2.0 2.0 channel
 }
@@ -115,7 +115,7 @@ set channel_of_row {
 set ports {itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd vss}
 
 # Wiring grid in um
-set track_pitch 0.5
+set track_pitch 0.75
 set column_pitch 1.0
 set wire 0.2
 set pad 0.3
