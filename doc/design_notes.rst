@@ -700,9 +700,10 @@ The ports are labelled on Metal3 in the top cell.
    * - ``vdd``, ``vss``
      - supply and ground, the only substrate tap
 
-The figures below come from ``signoff run signoff/ring_core.toml``, and the
-frequencies from the ``freerun`` bench of that configuration with
-``signoff sim``, extracted with capacitance only unless marked schematic.
+The area, the wiring capacitance and the start-up at slow come from
+``signoff run signoff/ring_core.toml``. The other rows come from the
+``startup`` and ``freerun`` benches of that configuration with ``signoff
+sim``, on the core extracted with capacitance only unless marked schematic.
 Start-up is taken from the operating point and from a 20 ns hold on
 ``inj``, with 8.42 uA into ``itune``.
 
@@ -712,47 +713,51 @@ Start-up is taken from the operating point and from a 20 ns hold on
    * - figure
      - value
    * - area
-     - 1437.8 um2 (40.94 by 35.12 um)
+     - 1509.5 um2 (40.94 by 36.87 um)
    * - wiring capacitance (``ring_core.wiring_fF``)
-     - 139.6 fF, of which 6.9 to 14.4 fF on each ring node
+     - 120.8 fF, of which 5.1 to 8.9 fF on each ring node
    * - start-up at slow, 0.9 V
-     - 114.6 ns from the operating point, 10.6 ns from the hold (schematic
+     - 78.5 ns from the operating point, 8.8 ns from the hold (schematic
        9.0 and 4.8 ns)
+   * - start-up at typical, 1.2 V, and fast, 1.32 V
+     - 17.2 and 19.5 ns from the operating point, 6.3 and 5.4 ns from the
+       hold
    * - free-running at slow, 0.9 V, code 0 and 255 currents
-     - 63.0 and 119.0 MHz (schematic 142.2 and 277.0 MHz)
+     - 79.9 and 152.7 MHz (schematic 142.2 and 277.0 MHz)
    * - free-running at typical, 1.2 V
-     - 76.1 and 141.3 MHz (schematic 171.5 and 313.9 MHz)
+     - 96.8 and 180.0 MHz (schematic 171.5 and 313.9 MHz)
    * - free-running at fast, 1.32 V
-     - 90.9 and 164.5 MHz (schematic 204.2 and 364.5 MHz)
+     - 116.3 and 210.8 MHz (schematic 204.2 and 364.5 MHz)
 
 The start-up row (200 ns at most) is met. The planted fault that draws the
 injection switch on ``p2`` is refused by LVS, as the configuration's fault
 entry requires.
 
 **Wiring capacitance of the ring nodes (open).** The schematic's estimated
-wire load was 1.5 fF a node, but the drawn ring nodes carry 6.9 to 14.4 fF,
-most of it on nodes 2 and 4, which also reach the restorers, and on the
-twist from stage 4 back to stage 1. The extracted ring runs at 44 to 45% of
-the schematic's frequency at all three corners, so the code-255 current no
-longer reaches 200 MHz at any corner. The first layout, with a channel on
-each side of every row, gave 12 to 36 fF a node. Sharing the gate channel
-of each inverter pair and placing the restorers over the stages that they
+wire load was 1.5 fF a node, but the drawn ring nodes carry 5.1 to 8.9 fF,
+most of it on nodes 2 and 4, which also reach the restorers. Much of it is
+coupling between neighbouring ring nodes, and the two nodes of a stage
+differ by up to 0.5 fF. The extracted ring runs at 55 to 58% of the
+schematic's frequency at all three corners, so the code-255 current reaches
+200 MHz only at the fast corner. The first layout, with a channel on each
+side of every row, gave 12 to 36 fF a node. Sharing the gate channel of
+each inverter pair and placing the restorers over the stages that they
 sense gave 10 to 18 fF, and 53.5 and 101.8 MHz at slow 0.9 V. Running the
-drains into that channel as well, with the sources on Metal1 rails, gave
-the figures above. The remaining load is the
-length of the gate and drain wires between the slots of a stage, so the
-next step is a stage cell with shared diffusion and Metal1 wiring, or
-devices and tuning currents sized for about 10 fF of wiring a node, with
-the code range measured again on the extracted core.
+drains into that channel as well, with the sources on Metal1 rails, gave 7
+to 14 fF and 63.0 and 119.0 MHz. Shorter gate wires, tighter packing and
+wider spacing (tracks at 0.75 um, ring slots at 1.3 um) gave the figures
+above. The next step is a stage cell with shared diffusion and Metal1
+wiring, or devices and tuning currents sized for about 6 fF of wiring a
+node, with the code range measured again on the extracted core.
 
 **Start-up from the operating point.** On the extracted core the operating
 point lands in the state where every device is off (all ring nodes at
 0.462 V, both rails at 5 mV, 13.3 uA from ``vdd``), while the schematic
 finds another common-mode state (``p1`` and ``n1`` at 0.852 V, ``p2`` and
 ``n2`` at 0.322 V). Leaving the all-off state through the larger node
-capacitance takes 114.6 ns without noise. The row holds with 85 ns to
+capacitance takes 78.5 ns without noise. The row holds with 121 ns to
 spare, and the start from the hold, which is the start in use, takes
-10.6 ns.
+8.8 ns.
 
 **Ideal wire loads in the schematic.** LVS refuses the schematic's
 capacitors, so the estimated wire loads were removed from
