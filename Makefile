@@ -62,9 +62,14 @@ dcosim: setup tracker
 controller:
 	bash benches/controller/run.sh
 
-# run the whole sign-off
-signoff: setup tracker
-	signoff run $(CONFIG)
+# run the whole sign-off on both configurations, the drawn core's even if the first fails
+CORE_CONFIG := signoff/ring_core.toml
+
+signoff: setup tracker layout
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	exit $$status
 
 test: unit dcosim controller signoff
 

@@ -31,6 +31,15 @@ Xdut iref code0 code1 code2 code3 code4 code5 code6 code7 itune vdd_dac 0 tune_d
 * Load itune with the whole ring core, held as during a search step
 Vsense itune itune_ring 0
 Xring itune_ring vdd vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd 0 ring_core
+* estimated wire loads of the ring nodes, as in the top
+cxring_p1 p1 0 1.5f
+cxring_n1 n1 0 1.5f
+cxring_p2 p2 0 1.5f
+cxring_n2 n2 0 1.5f
+cxring_p3 p3 0 1.5f
+cxring_n3 n3 0 1.5f
+cxring_p4 p4 0 1.5f
+cxring_n4 n4 0 1.5f
 
 .control
 * Start every operating point with gmin stepping, because Newton from zero fails once a

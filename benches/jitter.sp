@@ -26,6 +26,15 @@ xdrv7 code7 high vdrive 0 sg13g2_buf_1
 * driving n1 stands alone with its real bias, supply and gate load
 xdac iref code0 code1 code2 code3 code4 code5 code6 code7 itune vdd 0 tune_dac
 xring itune off vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd 0 ring_core
+* estimated wire loads of the ring nodes, as in the top
+cxring_p1 p1 0 1.5f
+cxring_n1 n1 0 1.5f
+cxring_p2 p2 0 1.5f
+cxring_n2 n2 0 1.5f
+cxring_p3 p3 0 1.5f
+cxring_n3 n3 0 1.5f
+cxring_p4 p4 0 1.5f
+cxring_n4 n4 0 1.5f
 voff off 0 0
 vinput input 0 dc {vdd / 2} ac 1
 vp1 p1 input 0
@@ -39,6 +48,15 @@ vn4 n4 input 0
 * Free-running copy for the edge slope, started by a short pulse on its injection switch
 xdacfree ireffree code0 code1 code2 code3 code4 code5 code6 code7 itunefree vdd 0 tune_dac
 xfree itunefree kick vbpfree fp1 fn1 fp2 fn2 fp3 fn3 fp4 fn4 ftap2 ftap2_b ftap4 ftap4_b vdd 0 ring_core
+* estimated wire loads of the ring nodes, as in the top
+cxfree_fp1 fp1 0 1.5f
+cxfree_fn1 fn1 0 1.5f
+cxfree_fp2 fp2 0 1.5f
+cxfree_fn2 fn2 0 1.5f
+cxfree_fp3 fp3 0 1.5f
+cxfree_fn3 fn3 0 1.5f
+cxfree_fp4 fp4 0 1.5f
+cxfree_fn4 fn4 0 1.5f
 vkick kick_src 0 pulse({vdd} 0 1n 0.2n 0.2n 1 2)
 xdrvkick kick kick_src vdrive 0 sg13g2_buf_1
 

@@ -47,6 +47,15 @@ CORE = f"""
 .subckt freerun_core iref code0 code1 code2 code3 code4 code5 code6 code7 hold itune_dac itune vdd vring vss
 xdac iref code0 code1 code2 code3 code4 code5 code6 code7 itune_dac vdd vss tune_dac
 xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vring vss ring_core
+* estimated wire loads of the ring nodes, as in the top
+cxring_p1 p1 vss 1.5f
+cxring_n1 n1 vss 1.5f
+cxring_p2 p2 vss 1.5f
+cxring_n2 n2 vss 1.5f
+cxring_p3 p3 vss 1.5f
+cxring_n3 n3 vss 1.5f
+cxring_p4 p4 vss 1.5f
+cxring_n4 n4 vss 1.5f
 
 * switch gate through the pulse generator's hold gate, pulse input idle
 xholdinv hold_b hold vring vss sg13g2_inv_1

@@ -43,6 +43,15 @@ CORE = """
 xref ref_in ref_b ref_clk vdd vss ref_buffer
 xdac iref code0 code1 code2 code3 code4 code5 code6 code7 itune vdd vss tune_dac
 xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd vss ring_core
+* estimated wire loads of the ring nodes, as in the top
+cxring_p1 p1 vss 1.5f
+cxring_n1 n1 vss 1.5f
+cxring_p2 p2 vss 1.5f
+cxring_n2 n2 vss 1.5f
+cxring_p3 p3 vss 1.5f
+cxring_n3 n3 vss 1.5f
+cxring_p4 p4 vss 1.5f
+cxring_n4 n4 vss 1.5f
 xpulse ref_clk ref_b inj_en hold vbp inj replica vdd vss pulse_gen
 
 * output buffer and divider stand-in on the restored taps

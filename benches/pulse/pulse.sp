@@ -20,6 +20,15 @@ xdrvhold hold hold_src vdd 0 sg13g2_buf_1
 
 * Ring, pulse generator and the comparator's replica input
 xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd 0 ring_core
+* estimated wire loads of the ring nodes, as in the top
+cxring_p1 p1 0 1.5f
+cxring_n1 n1 0 1.5f
+cxring_p2 p2 0 1.5f
+cxring_n2 n2 0 1.5f
+cxring_p3 p3 0 1.5f
+cxring_n3 n3 0 1.5f
+cxring_p4 p4 0 1.5f
+cxring_n4 n4 0 1.5f
 xpulse ref_clk ref_b inj_en hold vbp inj replica vdd_pulse 0 pulse_gen
 xrepload rep_load replica vdd 0 sg13g2_inv_1
 

@@ -16,6 +16,15 @@ vpulse pulse_src 0 pulse(0 0 1 50p 50p 0.6n 40n)
 binj inj 0 v = max(v(hold_src), v(pulse_src))
 
 xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd 0 ring_core
+* estimated wire loads of the ring nodes, as in the top
+cxring_p1 p1 0 1.5f
+cxring_n1 n1 0 1.5f
+cxring_p2 p2 0 1.5f
+cxring_n2 n2 0 1.5f
+cxring_p3 p3 0 1.5f
+cxring_n3 n3 0 1.5f
+cxring_p4 p4 0 1.5f
+cxring_n4 n4 0 1.5f
 
 * Divider input stage on tap4 and its dummy on tap4_b
 xcntp cnt_b tap4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u

@@ -33,6 +33,15 @@ xref ref_in ref_b ref_buf vdd 0 ref_buffer
 
 * Ring, pulse generator, divider and comparator
 xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd 0 ring_core
+* estimated wire loads of the ring nodes, as in the top
+cxring_p1 p1 0 1.5f
+cxring_n1 n1 0 1.5f
+cxring_p2 p2 0 1.5f
+cxring_n2 n2 0 1.5f
+cxring_p3 p3 0 1.5f
+cxring_n3 n3 0 1.5f
+cxring_p4 p4 0 1.5f
+cxring_n4 n4 0 1.5f
 xpulse ref_buf ref_b inj_en hold vbp inj replica vdd 0 pulse_gen
 xdiv tap4 tap4_b hold clear count_flag flag_b word_clk vdd 0 divider
 xcmp ref_b ref_buf replica count_flag flag_b tap_sel0 tap_sel1 clear early vdd 0 early_late
