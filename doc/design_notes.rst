@@ -644,3 +644,146 @@ points that never lock, so those rows had no value there. The end time now
 comes from the ``lock`` column. The mended read-out gave, on the waveforms
 that run had saved, no lock in 80 cycles, codes 0, 0 and 115, ratios
 8.999998, 8.991565 and 7.997200, and a code span of 0 at all three.
+
+Ring core and tuning DAC
+------------------------
+
+The shared-rail ring and the cascoded DAC of the two sections above are now
+the design's ``ring_core`` and ``tune_dac``. Stages 2 to 4 run on one
+starved bottom rail (``rail_n``) with a sink of 1.125 times the tuning
+master, stage 1 on a rail of its own (``rail_1``) with a sink of 0.375, and
+every PMOS device sits on ``vdd``. Four alike restorers turn ``p2``,
+``n2``, ``p4`` and ``n4`` into full-swing taps, and their PMOS master sets
+``vbp``, which nothing else in the core uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - use
+   * - ``itune``
+     - tuning current in, into the NMOS master diode
+   * - ``inj``
+     - gate of the switch from ``p1`` to ``vss``
+   * - ``vbp``
+     - gate of the restorers' PMOS master, at half the tuning current
+   * - ``p1`` to ``n4``
+     - ring nodes, which swing between the rail and ``vdd`` only
+   * - ``tap4``, ``tap4_b``
+     - restored ``p4`` and ``n4``, for the divider and its dummy input
+   * - ``tap2``, ``tap2_b``
+     - restored ``p2`` and ``n2``, for the output buffer
+
+You can run the ring testbench with ``benches/ring/run.sh CORNER VDD
+IBIAS OUT``. It forces the bias current into ``itune``, puts the divider's
+and output buffer's input stages on the taps, runs the ring free, then
+injects a 0.7 ns pulse once every eight periods with the reference 1.5%
+above and below an eighth of the free-running frequency, and ends each
+injected run with 20 ns of hold. A run counts as locked when the delay from
+the last ten pulses to the next ``tap4`` rise spreads by less than 100 ps.
+Add ``free`` to skip the injection. All figures below are schematic,
+nominal, with a 20 ps maximum step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 0 (8.42 uA), 0.9 / 1.32 V
+     - code 255 (17.37 uA), 0.9 / 1.32 V
+     - ratio f(0.9 V) / f(1.32 V), code 0 / 255
+   * - typical
+     - 141.6 / 147.0 MHz
+     - 266.3 / 269.3 MHz
+     - 0.963 / 0.989
+   * - slow
+     - 120.8 / 128.5 MHz
+     - 233.3 / 239.3 MHz
+     - 0.940 / 0.975
+   * - fast
+     - 171.9 / 174.0 MHz
+     - 310.7 / 311.4 MHz
+     - 0.988 / 0.998
+
+At typical 1.2 V the ring runs at 145.9 and 267.7 MHz. It locked the
+reference 1.5% above and 1.5% below at slow 0.9 V and typical 1.2 V at both
+currents, with the counted edge moving by at most 0.08 ps a reference cycle
+over the last ten cycles.
+
+The shared rails at slow 0.9 V, in volts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - current, reference
+     - ``rail_n`` running / in a pulse / in hold
+     - ``rail_1`` running / in a pulse / in hold
+   * - 17.37 uA, faster
+     - 0.139 / 0.101 / 0.000
+     - 0.156 / -0.033 / 0.006
+   * - 17.37 uA, slower
+     - 0.142 / 0.061 / 0.000
+     - 0.150 / 0.023 / 0.184
+   * - 8.42 uA, faster and slower
+     - 0.200 / 0.058 / 0.000
+     - 0.188 / 0.187 / 0.198
+
+The sink's drain (``rail_n``) sits at 0.140 V in free run at slow 0.9 V,
+code 255, so the sink is in triode there. ``rail_n`` falls to ``vss``
+during every hold, because the stopped stages draw no current and the sink
+pulls the rail down, but no switch current reaches it, since stage 1 runs on
+``rail_1``.
+
+The start-up testbench now times full swing at the restored taps. At slow
+0.9 V it gave 8.6 ns from the operating point and 4.4 ns from ``hold``. With
+the latches at a quarter of the main inverter, which is the planted fault,
+the common-mode state held in both starts and the figure was 220 ns.
+
+The DAC has a base of 240 units of 35 nA, every source cascoded, and a
+cascode line from a PMOS diode of the cascode length run at about sixteen
+times a cascode's current density, fed with 2 uA from a third branch of
+the input mirror. At slow 0.9 V ``dac_settle``, with ``itune`` loaded by
+the whole held core, gave 11.7 ns (64 to 192) and 6.2 ns (127 to 128), and
+``dac`` gave a smallest step of 0.476 LSB over 5 samples. ``coderange``
+gave, one nominal run each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - code 0
+     - code 255
+     - largest step
+   * - slow, 0.9 V
+     - 120.38 MHz
+     - 232.48 MHz
+     - 0.377%
+   * - typical, 1.2 V
+     - 146.59 MHz
+     - 269.00 MHz
+     - 0.350%
+   * - fast, 1.32 V
+     - 174.91 MHz
+     - 312.92 MHz
+     - 0.336%
+
+Failures met on the way:
+
+- The first ``dac`` run at slow 0.9 V read -3.17 LSB as the smallest step
+  of one sample. Code 103 of that sample stopped 4 LSB off its true current
+  at ``reltol=1e-5``, although no node differed from the true point by
+  1 uV. The testbench now sets ``vntol=1e-8``, which gave 0.644 LSB for the
+  same sample.
+- Editing the testbench's run script while a run read it stopped that run's
+  script. Queue the runs from a copy.
+
+Found outside these blocks:
+
+- ``pulse_gen`` is still sized for the first ring. Its 20 um PMOS copies on
+  ``vbp`` now mirror a 1/1 um master at half the tuning current, and its
+  10/1 um NMOS copies on ``itune`` a 5/2.5 um master, so its replica runs
+  at many times the ring's current until it is rebuilt.
+- The top now takes the divider's and output buffer's inputs from the
+  restored taps, and the lock testbenches count ``tap4``.
+- The jitter testbench's opened ring holds every node at half the supply,
+  which is no longer a shared-rail stage's switching point, so its estimate
+  needs a new operating point.

@@ -4,7 +4,6 @@ Birch-Lock ring core with a bench bias
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param ibias=8.42u
-.param width=0.7n
 
 * Supply and bias
 vsup vdd 0 {vdd}
@@ -155,6 +154,11 @@ while case lt 2
   let case = case + 1
 end
 print supply ibias freq_mhz rail_n_v locked_fast drift_fast_ps locked_slow drift_slow_ps
+if inject = 1
+  if locked_fast * locked_slow = 0
+    echo error: the ring did not lock on both sides
+  end
+end
 .endc
 
 .end
