@@ -723,7 +723,10 @@ The shared rails at slow 0.9 V, in volts:
    * - 17.37 uA, slower
      - 0.142 / 0.061 / 0.000
      - 0.150 / 0.023 / 0.184
-   * - 8.42 uA, faster and slower
+   * - 8.42 uA, faster
+     - 0.194 / 0.161 / 0.000
+     - 0.210 / -0.036 / 0.000
+   * - 8.42 uA, slower
      - 0.200 / 0.058 / 0.000
      - 0.188 / 0.187 / 0.198
 

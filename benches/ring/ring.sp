@@ -137,8 +137,9 @@ while case lt 2
   let hold_mid = hold_at + 1e-9
   meas tran hold_n min v(xring.rail_n) from=$&hold_mid to=$&hold_end
   meas tran hold_1 min v(xring.rail_1) from=$&hold_mid to=$&hold_end
-  meas tran hold_n_end find v(xring.rail_n) at=$&hold_end
-  meas tran hold_1_end find v(xring.rail_1) at=$&hold_end
+  let hold_last = hold_end - 0.1e-9
+  meas tran hold_n_end find v(xring.rail_n) at=$&hold_last
+  meas tran hold_1_end find v(xring.rail_1) at=$&hold_last
   print run_n pulse_n hold_n hold_n_end run_1 pulse_1 hold_1 hold_1_end
 
   let locked = (spread_ps lt 100)
