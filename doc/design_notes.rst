@@ -714,10 +714,10 @@ not the faster one. The counted edge slid through a whole ring period about
 every eight reference cycles, at code 255 with pulses of 0.5, 0.7 and
 1.0 ns alike and over 40 reference cycles. At code 255 a reference 1.0%
 faster locked with the edge 100 ps after the pulse and held within 2 ps, so
-the lock range above lies between 1.0% and 1.5% there. The ring's nodes
-swing only from about 0.7 V to the supply at that point, so the main PMOS
-device of stage 1 is still on when the switch pulls ``p1`` low, and it
-restores ``p1`` after the pulse unless ``n1`` has flipped. This is the
+the lock range above lies between 1.0% and 1.5% there. A likely cause is
+the ring's swing, which runs only from about 0.7 V to the supply at that
+point, so the main PMOS device of stage 1 is still on when the switch pulls
+``p1`` low and restores ``p1`` after the pulse unless ``n1`` has flipped. This is the
 first attempt on that point. Stronger pull-down through the switch, which
 the records fix at 2/0.13 um, or a stage 1 whose PMOS devices are starved
 too are the candidates.
