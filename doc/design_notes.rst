@@ -714,7 +714,9 @@ not the faster one. The counted edge slid through a whole ring period about
 every eight reference cycles, at code 255 with pulses of 0.5, 0.7 and
 1.0 ns alike and over 40 reference cycles. At code 255 a reference 1.0%
 faster locked with the edge 100 ps after the pulse and held within 2 ps, so
-the lock range above lies between 1.0% and 1.5% there. A likely cause is
+the lock range above lies between 1.0% and 1.5% there. At code 0 a
+reference 1.0% faster moved the edge by about 1 ps a cycle (188 to 224 ps
+over 36 cycles), against some 400 ps a cycle for a slipping ring. A likely cause is
 the ring's swing, which runs only from about 0.7 V to the supply at that
 point, so the main PMOS device of stage 1 is still on when the switch pulls
 ``p1`` low and restores ``p1`` after the pulse unless ``n1`` has flipped. This is the
