@@ -761,7 +761,8 @@ cascode line from a PMOS diode of the cascode length run at about sixteen
 times a cascode's current density, fed with 2 uA from a third branch of
 the input mirror. At slow 0.9 V ``dac_settle``, with ``itune`` loaded by
 the whole held core, gave 11.7 ns (64 to 192) and 6.2 ns (127 to 128), and
-``dac`` gave a smallest step of 0.476 LSB over 5 samples. ``coderange``
+``dac`` gave a smallest step of 0.476 LSB over 5 samples. With the MSB at
+half weight, the planted fault, it gave -83.9 LSB. ``coderange``
 gave, one nominal run each:
 
 .. list-table::
