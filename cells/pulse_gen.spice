@@ -33,7 +33,7 @@ cwra_p ra_p vss 1.5f
 * replica restorer
 * The input PMOS devices are on at the rail's level and off at vdd, so the keepers
 * only have to hold the state, and no current flows between edges.
-xrpa rout_b ra_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2      ; on at the rail's level, off at vdd
+xrpa rout_b ra_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2      ; wide, so it trips well above the rail
 xrpb rout ra_p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xrna rout_b rout vss vss sg13_lv_nmos w=0.15u l=1u            ; cross-coupled keepers, far weaker than the inputs
 xrnb rout rout_b vss vss sg13_lv_nmos w=0.15u l=1u

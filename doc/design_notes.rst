@@ -644,3 +644,152 @@ points that never lock, so those rows had no value there. The end time now
 comes from the ``lock`` column. The mended read-out gave, on the waveforms
 that run had saved, no lock in 80 cycles, codes 0, 0 and 115, ratios
 8.999998, 8.991565 and 7.997200, and a code span of 0 at all three.
+
+pulse_gen
+---------
+
+The pulse generator for the shared-rail ring takes its bias from a copy of
+``vbp``: four PMOS devices of the restorer master's size in series feed an
+NMOS diode of one tuning-master finger, so its sinks run at an eighth of
+``itune`` a finger and no device in the cell sits on ``itune``. One replica
+stage, sized as a ring stage, runs on a rail with a sink of 0.375 of the
+tuning master (as stage 1) and a held-on latch pull-down as its standing
+load. A restorer with PMOS inputs and weak cross-coupled NMOS keepers brings
+it to full swing without standing current, and two inverters drive
+``replica``. The width stage is a ring-sized stage on a rail of its own with
+twice the replica's sink, followed by a second restorer. A NAND gate joins
+``replica``, the inverted width line and ``inj_en``, and the switch is on
+for the pulse, for ``hold`` or for the kept hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - ``ref_buf``, ``ref_b``
+     - in
+     - reference from the reference buffer and its complement
+   * - ``inj_en``, ``hold``
+     - in
+     - injection enable and ring stop, from the tracker
+   * - ``vbp``
+     - in
+     - gate of the ring's restorer master, copied as a static bias
+   * - ``inj``
+     - out
+     - gate of the ring's injection switch
+   * - ``replica``
+     - out
+     - restored replica edge, for the comparator's clock path
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+The kept hold is a latch of four NAND gates that is open while the
+reference is low. It holds ``hold`` from the reference's rise and keeps the
+switch on until the width line ends that cycle's pulse, also with ``inj_en``
+low. Because the tracker releases ``hold`` just after a rising reference
+edge, a ring released in the search restarts where a tracked ring restarts.
+In a test deck at typical 1.2 V and 12 uA, with ``hold`` falling 0.2 ns after
+the reference edge, the switch opened 27 ps earlier with ``inj_en`` low than
+with it high, and the fourth ring edge after release came 25 ps earlier. A
+``hold`` that falls while the reference is low still releases the ring at
+once.
+
+The ``pulse`` testbench runs the ring, the reference buffer and the pulse
+generator with ``itune`` forced. It first times the replica and the free
+ring at 0.9 V and 1.32 V at 12 uA, then sets ``itune`` to bring the ring near
+200 MHz, runs it free with the reference running and injection off, and
+locks it to an eighth of its own frequency. The step figures are the largest
+change between averages over one ring period across one reference period.
+The supply ratios are the replica's delay and the ring's period at 1.32 V
+over those at 0.9 V. Schematic, nominal, one ``signoff sim`` run each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical, 1.2 V
+     - slow, 0.9 V
+     - fast, 1.32 V
+   * - ``itune``, ring frequency
+     - 12.21 uA, 199.45 MHz
+     - 14.42 uA, 197.26 MHz
+     - 10.37 uA, 205.79 MHz
+   * - pulse delay after the reference edge
+     - 2.92 ns
+     - 4.10 ns
+     - 2.39 ns
+   * - pulse width
+     - 1.26 ns
+     - 2.00 ns
+     - 1.02 ns
+   * - supply ratio, replica / ring
+     - 0.866 / 0.969
+     - 0.854 / 0.954
+     - 0.894 / 0.991
+   * - step on ``itune`` / ``vbp``, injection off
+     - 0.0009 / 0.044 mV
+     - 0.025 / 0.037 mV
+     - 0.0012 / 0.056 mV
+   * - step on ``itune`` / ``vbp``, locked
+     - 2.43 / 1.98 mV
+     - 2.07 / 1.65 mV
+     - 2.05 / 2.44 mV
+   * - replica rail / ring's stage-1 rail / shared rail
+     - 0.554 / 0.504 / 0.509 V
+     - 0.216 / 0.164 / 0.154 V
+     - 0.752 / 0.718 / 0.718 V
+   * - pulse generator power
+     - 23.4 uW
+     - 14.7 uW
+     - 26.3 uW
+
+With injection off the pulse generator moves neither bias line by more than
+0.06 mV. The locked steps of about 2 mV come from the ring's own injection:
+with the pulse generator on an ideal ``vbp`` source at typical 1.2 V the
+locked steps were 2.14 mV on ``itune`` and 2.97 mV on ``vbp``. The switch
+pulls stage 1's rail to ``vss`` through stage 1's NMOS devices, and the
+rail's sink couples that into ``itune``. The 1 mV aim therefore needs a fix
+in the ring, not in this cell.
+
+The replica rail sits 35 to 50 mV above the running ring's rails. The
+replica speeds up with the supply by 11 to 15% where the ring speeds up by 1
+to 5%, because its restorer and gates switch at full swing.
+
+The pulse is 1.26 ns wide at typical 1.2 V, about two ring stage delays.
+The lock range below grows with the width (1.25% from a 0.50 ns pulse on
+the first ring at typical), while a longer pulse adds to the period
+deviation only where it holds off a fast ring's edge, which tracking avoids
+by settling the ring slightly slow. A shorter pulse would also need more
+width-rail current. At the slow corner the width stage's rail recovers more
+slowly, and the pulse grows to 2.0 ns.
+
+The power is set by the two rails' standing currents, 1.125 of ``itune``
+together, and by the bias copy at an eighth of ``itune``, about 16 uA at
+200 MHz and typical 1.2 V. The logic and the restorers add about 4 uW. The
+cell is over its 15 uW budget. The standing load cannot be dropped, because
+a rail with no standing current falls to ``vss`` between reference edges.
+
+Failures met while the cell was built:
+
+- A replica restorer of the ring's kind, a PMOS pair with a tail at an
+  eighth of ``itune``, slewed for about 4 ns, and the pulse was 4.9 ns wide.
+  The ring then locked at seven periods a reference period. The restorer
+  now has PMOS inputs and weak keepers, which switch at once and draw no
+  standing current.
+- Two held-on main pull-downs (0.6/0.13 um) as the standing load held the
+  replica rail 0.1 V above the ring's rail and took most of the sink's
+  current, so the replica stage took about 9 ns. One latch pull-down
+  (0.3/0.13 um) puts the rail within 50 mV of the ring's.
+- A width stage at half the ring's size was not faster than a full one at
+  the same rail current (2.2 against 2.5 ns). The width is set by how fast
+  the rail's standing load gives way, so the width rail's sink was doubled
+  instead.
+- A single 0.25/1 um copy of ``vbp`` ran 16 mV (typical) and 31 mV (fast)
+  high on the bias diode, from its narrow width. Four 1/1 um devices in
+  series stay within 12 mV at all three corners.
+- The top ``birch_lock`` still connects the previous ports. The pulse
+  generator's line must read ``xpulse ref_clk ref_b inj_en hold vbp inj
+  replica vdd vss pulse_gen``, with ``replica`` to the comparator.
