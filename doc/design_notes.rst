@@ -933,6 +933,7 @@ Failures met while the cell was built:
 - A single 0.25/1 um copy of ``vbp`` ran 16 mV (typical) and 31 mV (fast)
   high on the bias diode, from its narrow width. Four 1/1 um devices in
   series stay within 12 mV at all three corners.
-- The top ``birch_lock`` still connects the previous ports. The pulse
-  generator's line must read ``xpulse ref_clk ref_b inj_en hold vbp inj
-  replica vdd vss pulse_gen``, with ``replica`` to the comparator.
+
+The top ``birch_lock`` now connects the new ports, and the ``replica`` net
+is left for the comparator, whose line in the top still has the previous
+ports.
