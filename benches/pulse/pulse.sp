@@ -1,24 +1,24 @@
 Birch-Lock injection pulse and its bias disturbance
 
-* Supplies, the pulse generator on its own source for its power
+* Supply the pulse generator from its own source, for its power
 vdd vdd 0 {vdd}
 vpulse vdd_pulse 0 {vdd}
 
-* Tuning current, set near 200 MHz by the deck
+* Force the tuning current, set near 200 MHz by the control section
 iitune 0 itune 12u
 
-* Reference through 50 ohm and the reference buffer
+* Drive the reference through 50 ohm and the reference buffer
 vref ref_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 19.5n 40n)
 rref ref_src ref_in 50
 xref ref_in ref_b ref_clk vdd 0 ref_buffer
 
-* Controls through standard-cell drivers, hold released at 5 ns
+* Drive the controls through standard-cell drivers, hold released at 5 ns
 vinj inj_src 0 0
 xdrvinj inj_en inj_src vdd 0 sg13g2_buf_1
 vhold hold_src 0 pwl(0 {vdd} 5n {vdd} 5.5n 0)
 xdrvhold hold hold_src vdd 0 sg13g2_buf_1
 
-* Ring, pulse generator and the comparator's replica input
+* Place the ring, the pulse generator and a load for the comparator's input
 xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd 0 ring_core
 xpulse ref_clk ref_b inj_en hold vbp inj replica vdd_pulse 0 pulse_gen
 xrepload rep_load replica vdd 0 sg13g2_inv_1
@@ -170,7 +170,7 @@ let after = before + cycle
 meas tran lock_b when v(p1)=v(n1) rise=1 td=$&after
 let const.locked_error_ps = (lock_b - lock_a - cycle) * 1e12
 
-* Rails and pulse generator power over the last reference period
+* Average the rails and the pulse generator's current over the last reference period
 let from = last - cycle
 meas tran rail_rep avg v(xpulse.rrail) from=$&from to=$&last
 meas tran rail_one avg v(xring.rail_1) from=$&from to=$&last
@@ -181,6 +181,7 @@ let const.ring_rail_1_v = rail_one
 let const.ring_rail_n_v = rail_rest
 let const.power_uw = -supply_current * level * 1e6
 
+* Average each bias line over one ring period across the last reference period
 let lowest_i = 10
 let highest_i = -10
 let lowest_b = 10
