@@ -889,6 +889,31 @@ over those at 0.9 V. Schematic, nominal, one ``signoff sim`` run each:
      - 14.7 uW
      - 26.3 uW
 
+``lockrange`` with this pulse generator, the rebuilt ring and the cascoded
+DAC gave the figures below (schematic, nominal, one ``signoff sim`` run
+each). A figure of 4.000% below is the end of the ramp, so the range is at
+least that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code, free-running frequency
+     - ``below_pct``
+     - ``above_pct``
+   * - typical, 1.2 V
+     - 109, 200.867 MHz
+     - 4.000
+     - 2.128
+   * - slow, 0.9 V
+     - 179, 200.214 MHz
+     - 4.000
+     - 1.961
+   * - fast, 1.32 V
+     - 40, 198.056 MHz
+     - 4.000
+     - 1.629
+
 With injection off the pulse generator moves neither bias line by more than
 0.06 mV. The locked steps of about 2 mV come from the ring's own injection:
 with the pulse generator on an ideal ``vbp`` source at typical 1.2 V the
