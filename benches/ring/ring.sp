@@ -4,7 +4,6 @@ Birch-Lock ring core with a bench bias
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param ibias=8.42u
-.param width=0.7n
 
 * Supply and bias
 vsup vdd 0 {vdd}
@@ -138,8 +137,9 @@ while case lt 2
   let hold_mid = hold_at + 1e-9
   meas tran hold_n min v(xring.rail_n) from=$&hold_mid to=$&hold_end
   meas tran hold_1 min v(xring.rail_1) from=$&hold_mid to=$&hold_end
-  meas tran hold_n_end find v(xring.rail_n) at=$&hold_end
-  meas tran hold_1_end find v(xring.rail_1) at=$&hold_end
+  let hold_last = hold_end - 0.1e-9
+  meas tran hold_n_end find v(xring.rail_n) at=$&hold_last
+  meas tran hold_1_end find v(xring.rail_1) at=$&hold_last
   print run_n pulse_n hold_n hold_n_end run_1 pulse_1 hold_1 hold_1_end
 
   let locked = (spread_ps lt 100)
@@ -155,6 +155,11 @@ while case lt 2
   let case = case + 1
 end
 print supply ibias freq_mhz rail_n_v locked_fast drift_fast_ps locked_slow drift_slow_ps
+if inject = 1
+  if locked_fast * locked_slow = 0
+    echo error: the ring did not lock on both sides
+  end
+end
 .endc
 
 .end
