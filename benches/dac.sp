@@ -43,21 +43,25 @@ option noopiter reltol=1e-5 vntol=1e-8
 * Keep results in the constant plot
 set curplot = const
 let itab = vector(256)
-let vtab = vector(256)
 let weight = 2 ^ vector(8)
-let vhigh = 0
+let every_code = vector(256)
+let solved = vector(10)
+let vhigh = @vsup[dc]
 let ipower = 0
+let itune_code255 = 0
+let vtune_code255_v = 0
 
-* Find the logic level
-op
-let const.vhigh = v(vdd)
-destroy
-setplot const
-
-* Sweep every code
-echo progress: operating points at 256 codes
-let code = 0
-while code lt 256
+* Solve code 0, each bit alone and code 255
+echo progress: operating points at code 0 and 255 and at each bit alone
+let point = 0
+while point lt 10
+  let code = 255
+  if point = 0
+    let code = 0
+  end
+  if point gt 0 and point lt 9
+    let code = weight[point - 1]
+  end
   let bit = 0
   while bit lt 8
     let level = vhigh * (floor(code / weight[bit]) % 2)
@@ -65,14 +69,50 @@ while code lt 256
     let bit = bit + 1
   end
   op
-  let const.itab[code] = i(vsense)
-  let const.vtab[code] = v(itune)
+  let const.solved[point] = i(vsense)
   if code = 128
     let const.ipower = i(vidd)
   end
+  if code = 255
+    let const.itune_code255 = i(vsense)
+    let const.vtune_code255_v = v(itune)
+  end
   destroy
   setplot const
-  let code = code + 1
+  let point = point + 1
+end
+
+* Sum every code from the base and its bits
+* Every source is cascoded, so a bit's current barely moves with the itune voltage.
+* The sum's error grows with that voltage's swing and is largest at code 255.
+let itab = solved[0] + 0 * every_code
+let bit = 0
+while bit lt 8
+  let itab = itab + (floor(every_code / weight[bit]) % 2) * (solved[bit + 1] - solved[0])
+  let bit = bit + 1
+end
+let sum_error_lsb = (itab[255] - itune_code255) / ((itab[255] - itab[0]) / 255)
+echo progress: code 255 summed from its bits is $&sum_error_lsb LSB off its own operating point
+
+* Sweep all 256 codes if the sum misses code 255
+* Then the bits do not add, for example with a source out of saturation or an operating
+* point stopped off its solution, and only the full sweep gives the true steps.
+if abs(sum_error_lsb) gt 0.02
+  echo progress: operating points at 256 codes because the bits do not add up
+  let code = 0
+  while code lt 256
+    let bit = 0
+    while bit lt 8
+      let level = vhigh * (floor(code / weight[bit]) % 2)
+      alter vb$&bit dc = $&level
+      let bit = bit + 1
+    end
+    op
+    let const.itab[code] = i(vsense)
+    destroy
+    setplot const
+    let code = code + 1
+  end
 end
 
 * Measure linearity against the end-point line
@@ -83,7 +123,6 @@ let line = itab[0] + lsb * vector(256)
 let inl_max_lsb = vecmax(abs(itab - line)) / lsb
 let itune_code0_ua = itab[0] * 1e6
 let itune_code255_ua = itab[255] * 1e6
-let vtune_code255_v = vtab[255]
 let idd_dac_ua = ipower * 1e6
 print step_min_lsb
 print inl_max_lsb
