@@ -17,8 +17,14 @@ from measure.edges import EdgeError, read_waveform  # noqa: E402
 from testbench import BenchError, say  # noqa: E402
 
 BENCH = "coderange"
-RUN_PERIODS = 10
 STEP = 25e-12
+
+# Run code 255 for 10 periods after hold release, and code 0 for 8.5. The bias
+# approaches its level more slowly at code 255: at fast 1.32 V its period still moved
+# by 0.03 % between the seventh and eighth whole period, while code 0 had settled to
+# 0.003 % after seven.
+HIGH_RUN_PERIODS = 10
+LOW_RUN_PERIODS = 8.5
 
 # The DAC current at every code is the sum of the base's and its bits' currents,
 # each taken from an operating point with that bit alone, because a sweep of all
@@ -28,9 +34,10 @@ STEP = 25e-12
 BIT_POINTS = [0] + [1 << bit for bit in range(8)]
 SUM_ERROR_LSB = 0.25
 
-# Exponent of frequency against current assumed when the run of code 0 is sized.
-# A ring with a higher exponent gets the longer run of the settling check.
-SIZING_EXPONENT = 1.4
+# Size the run of code 0 from the exponent measured between codes 128 and 255, raised
+# by this margin. A ring whose lower exponent is higher still gets the longer run of
+# the settling check.
+SIZING_MARGIN = 0.1
 
 # The DAC sweep and the free-running runs share one netlist, so that every device
 # of a mismatch sample gets the same draw in both. The ring runs on a supply of its
@@ -126,8 +133,13 @@ let current_low = 0
 let current_middle = 0
 let current_high = 0
 let period = 0
+let period_high = 0
 let stop_high = 0
 let stop_low = 0
+
+* Give up Newton after 10 iterations of a DC point and go on to gmin stepping. Every
+* code change fails Newton here, and the default 50 iterations doubled the sweep's CPU.
+option itl2=10
 
 echo progress: DAC current at code 0, at each bit alone and at code 255, ring unpowered
 dc vsweep 0 {len(BIT_POINTS)} 1
@@ -148,12 +160,22 @@ let const.period = (edge_b - edge_a) / 2
 destroy
 setplot const
 
-let stop_high = {freerun.HOLD_RELEASE:.4g} + {RUN_PERIODS} * period * current_middle / current_high
-let stop_low = {freerun.HOLD_RELEASE:.4g} + {RUN_PERIODS} * period * (current_middle / current_low) ^ {SIZING_EXPONENT}
+let stop_high = {freerun.HOLD_RELEASE:.4g} + {HIGH_RUN_PERIODS} * period * current_middle / current_high
 echo stop_high $&stop_high
+echo progress: free-running ring at code {high}
+alter vsweep dc = {point(high)}
+tran 10p $&stop_high 0 {STEP:.4g}
+wrdata free{high}.txt {testbench.COUNTED_PROBE} i(vsense) v(itune)
+meas tran edge_a when {testbench.COUNTED_PROBE}={half} rise=3
+meas tran edge_b when {testbench.COUNTED_PROBE}={half} rise=5
+let const.period_high = (edge_b - edge_a) / 2
+destroy
+setplot const
+
+let exponent = ln(period / period_high) / ln(current_high / current_middle) + {SIZING_MARGIN}
+let stop_low = {freerun.HOLD_RELEASE:.4g} + {LOW_RUN_PERIODS} * period * (current_middle / current_low) ^ exponent
 echo stop_low $&stop_low
-echo progress: free-running ring at codes {high} and {low}
-{free_run(high, "$&stop_high")}
+echo progress: free-running ring at code {low}
 {free_run(low, "$&stop_low")}"""
 
 
