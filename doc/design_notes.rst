@@ -960,3 +960,119 @@ Found outside these blocks:
 - The jitter testbench's opened ring holds every node at half the supply,
   which is no longer a shared-rail stage's switching point, so its estimate
   needs a new operating point.
+
+CPU of the DAC and code-range benches
+-------------------------------------
+
+``dac`` solves ten operating points a sample: code 0, each bit alone and
+code 255. Every other code is the sum of the base and its bits, which holds
+because every source is cascoded, so a bit's current barely moves with the
+``itune`` voltage. The error of the sum grows with that voltage's swing and
+is largest at code 255, so the testbench compares the sum there with the
+code's own operating point. If they differ by more than 0.02 LSB, the bits
+do not add (a source out of saturation, or an operating point stopped off
+its solution), and the testbench sweeps all 256 codes as before. The full
+sweep is the only honest way in that case, and it gave the old figures to
+every printed digit when it was forced on slow sample 2. The supply margin
+is still swept at code 255 in 10 mV steps.
+
+You can compare the two testbenches on the same fixed seeds, 5 samples at each
+corner on the schematic. The summed table moved no figure by more than
+0.003 LSB, well inside the 0.02 LSB allowed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sum at code 255
+     - ``step_min_lsb``, 256 codes
+     - largest change of ``step_min_lsb``
+     - largest change of ``inl_max_lsb``
+     - CPU a sample, 256 codes
+     - CPU a sample, summed
+   * - slow, 0.9 V
+     - +0.0063 to +0.0070 LSB
+     - 0.476 to 0.750 LSB
+     - 0.0010 LSB
+     - 0.0028 LSB
+     - 60 s
+     - 4.7 s
+   * - typical, 1.2 V
+     - +0.0013 to +0.0017 LSB
+     - 0.525 to 0.768 LSB
+     - 0.0003 LSB
+     - 0.0008 LSB
+     - 92 s
+     - 5.7 s
+   * - fast, 1.32 V
+     - +0.0025 to +0.0029 LSB
+     - 0.559 to 0.776 LSB
+     - 0.0004 LSB
+     - 0.0010 LSB
+     - 51 s
+     - 4.4 s
+
+``itune_code0_ua``, ``vtune_code255_v``, ``idd_dac_ua`` and ``headroom_mv``
+come from the same operating points as before and did not change.
+``itune_code255_ua`` is now the summed value, 0.007 LSB at most above the
+solved one. Every CPU figure here was taken on a fully loaded machine, on
+which one ``coderange`` point at slow 0.9 V took 39 to 62 s in three runs,
+so compare only figures taken side by side. With the planted fault
+(MSB at half weight), the smallest step read -84.27 to -83.39 LSB on all
+15 samples, so ``dac_monotonic`` still fails it.
+
+``coderange`` spends its CPU in ten operating points of the DAC with the
+ring unpowered and in three free-running transients at a 25 ps maximum
+step (code 128 for 45 ns, then codes 255 and 0), each after an operating
+point of the held ring. Two changes cut it:
+
+- The run of code 0 is sized from the exponent measured between codes 128
+  and 255, raised by 0.1, in place of an assumed 1.4, and lasts 8.5 of its
+  periods in place of 10. At typical 1.2 V it fell from 88 to 62 ns.
+- Newton gives up after 10 iterations of a DC point (``itl2=10``) and goes
+  on to gmin stepping. Every code change failed Newton anyway. The DAC sweep
+  at typical 1.2 V took 2745 iterations in place of 5278, and each held
+  operating point 325 in place of 538, with the same currents to 0.0001 LSB
+  and the same periods to 0.1 ps.
+
+The two runs below were started side by side on the same fixed seeds, 2
+samples at each point on the schematic. No figure moved by more than
+0.004 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - ``below_pct``
+     - ``above_pct``
+     - ``step_max_pct``
+     - CPU a point, before
+     - CPU a point, after
+   * - typical, 1.2 V
+     - 27.451 and 24.936, then 27.451 and 24.935
+     - 33.820 and 37.074, unchanged
+     - 0.3651 and 0.3693, unchanged
+     - 52.5 s
+     - 38.7 s
+   * - slow, 0.9 V
+     - 40.303 and 37.934, then 40.302 and 37.934
+     - 15.493 and 18.661, unchanged
+     - 0.4024 and 0.4012, unchanged
+     - 39.4 s
+     - 33.8 s
+
+At fast 1.32 V the same change moved ``step_max_pct`` by 0.03 % at most and
+no other figure by more than 0.015 %.
+
+The point still takes about twice its 20 s. The transients take most of
+it, at about 3.2 Newton iterations for every 25 ps step, and they cannot be
+cut much further without moving the figures:
+
+- A 50 ps maximum step moved the period at code 128 by 0.054 %.
+- Code 128 already ends after seven whole periods at slow 0.9 V.
+- Code 255 keeps its 10 periods, because at fast 1.32 V its period still
+  moved by 0.03 % between the seventh and eighth whole period.
+- The DAC and its code drivers are 109 of the transients' 204 MOS devices.
+  They sit still during the runs but stay in the netlist, so that every
+  device keeps the mismatch draw of the DAC sweep.
+- KLU and device bypass saved nothing.
