@@ -7,27 +7,34 @@ vdrive vdrive 0 {vdd}
 * Tuning current near 200 MHz at each corner's temperature
 bitune vdd itune i = temper < 0 ? 14.6u : (temper > 50 ? 10.4u : 12.6u)
 
-* Ring released from hold at 1 ns with the injection on and the early tap selected
+* Ring held through a first reference edge and released at 1 ns, as the search releases it
 vhold hold_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xdhold hold hold_src vdrive 0 sg13g2_buf_1
 xdinj inj_en vdrive vdrive 0 sg13g2_buf_1
 xdsel0 tap_sel0 0 vdrive 0 sg13g2_buf_1
 xdsel1 tap_sel1 0 vdrive 0 sg13g2_buf_1
 
-* Reference edge placed by the ring's sixth counted edge
-* The divider's count of six, delayed by an RC so that the pulse meets the eighth
-* edge just after its zero-error instant, sets a latch that drives the reference. The
-* injection then forces that edge at every corner without a calibration run.
-bcount count6 0 v = v(xdiv.q1) * v(xdiv.q2) / {vdd}
-bdelay count6 count6_late i = (v(count6) - v(count6_late)) / (temper < 0 ? {rdelay_slow} : (temper > 50 ? {rdelay_fast} : {rdelay_typical}))
-.param rdelay_typical = {9.18k + 3.4k * (min(vdd, 1.2) - 0.9) + 1k * (max(vdd, 1.2) - 1.2)}
-.param rdelay_slow = {6.9k + 6.57k * (vdd - 0.9)}
-.param rdelay_fast = {10.15k + 1.55k * (vdd - 0.9)}
-cdelay count6_late 0 1p
-bset set_b 0 v = {vdd} / 2 * (1 - tanh(1000 * (v(count6_late) - {vdd} / 2)))
-vclr clr_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
-xrs1 ref_src set_b ref_src_b vdrive 0 sg13g2_nand2_1
-xrs2 ref_src_b clr_src ref_src vdrive 0 sg13g2_nand2_1
+* Period of the free ring, counts 2 and 3, in volts per ns
+.func high(x) {0.5 * (1 + tanh(40 * (x - {vdd} / 2)))}
+.func after(x) {0.5 * (1 + tanh(50 * x))}
+bperiod 0 two_periods i = 1m * high(v(xdiv.q1)) * (1 - high(v(xdiv.q2))) * (1 - v(armed))
+cperiod two_periods 0 1p
+
+* Time since the fourth counted edge
+barm 0 armed i = 10m * high(v(xdiv.q2)) * max(0, 1 - v(armed))
+carm armed 0 1p
+bclock 0 elapsed i = 1m * v(armed)
+cclock elapsed 0 1p
+
+* Reference edges
+* The first comes while the ring is held, as in the search. The second comes 0.4
+* periods after the fifth counted edge and sets the ring's phase at its pulse. The
+* third follows the second by two periods less the advance, so that its pulse pulls
+* the edge after the counted one early at every corner without a calibration run.
+.param advance = 0.15
+bref ref_src 0 v = {vdd} * (after(time * 1e9 - 0.5) - after(time * 1e9 - 6)
++ + v(armed) * (after(v(elapsed) - 0.7 * v(two_periods)) - after(v(elapsed) - 1.2 * v(two_periods))
++ + after(v(elapsed) - 1.7 * v(two_periods) + {advance})))
 rref ref_src ref_in 50
 xref ref_in ref_b ref_buf vdd 0 ref_buffer
 
@@ -48,9 +55,9 @@ cword word_clk 0 20f
 set num_threads=1
 option method=gear reltol=1e-4 rshunt=1e12
 save ref_buf inj tap4 xcmp.flag_late xcmp.flag_b_late replica early
-+ xcmp.tap0 xcmp.tap_centre xcmp.tap_late xcmp.clk_cmp
-tran 10p 53n 0 50p
++ xcmp.tap0 xcmp.tap_centre xcmp.tap_late xcmp.clk_cmp two_periods p1
+tran 10p 58n 0 50p
 let flag_diff = v(xcmp.flag_late) - v(xcmp.flag_b_late)
-wrdata timing.txt v(ref_buf) v(inj) v(tap4) flag_diff v(replica) v(xcmp.tap0) v(xcmp.tap_centre) v(xcmp.tap_late) v(xcmp.clk_cmp) v(early)
+wrdata timing.txt v(ref_buf) v(inj) v(tap4) flag_diff v(replica) v(xcmp.tap0) v(xcmp.tap_centre) v(xcmp.tap_late) v(xcmp.clk_cmp) v(early) v(two_periods) v(p1)
 .endc
 .end
