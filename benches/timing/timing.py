@@ -71,7 +71,7 @@ print(f"reference edge at {ref_edge * 1e9:.3f} ns, pulse at {pulse * 1e9:.3f} ns
 zero_error = after[1] - 2 * period
 forced = counted + period - after[0]
 print(f"forced_by_ps = {forced * 1e12:.1f}")
-if forced < 10e-12 or forced > 1e-9 or after[1] - after[0] < 0.97 * period:
+if forced < 10e-12 or forced > 0.5e-9 or after[1] - after[0] < 0.97 * period:
     fail("the pulse did not force the counted edge, so no zero-error instant was found")
 
 # Move each tap to the counted edge that meets it

@@ -17,24 +17,30 @@ xdsel1 tap_sel1 0 vdrive 0 sg13g2_buf_1
 * Period of the free ring, counts 2 and 3, in volts per ns
 .func high(x) {0.5 * (1 + tanh(40 * (x - {vdd} / 2)))}
 .func after(x) {0.5 * (1 + tanh(50 * x))}
-bperiod 0 two_periods i = 1m * high(v(xdiv.q1)) * (1 - high(v(xdiv.q2))) * (1 - v(armed))
+.func running() {1 - high(v(hold))}
+bperiod 0 two_periods i = 1m * running() * high(v(xdiv.q1)) * (1 - high(v(xdiv.q2))) * (1 - v(armed))
 cperiod two_periods 0 1p
 
+* Replica delay after the first reference edge
+breplica 0 replica_delay i = 1m * high(v(ref_buf)) * (1 - high(v(replica))) * (1 - v(armed))
+creplica replica_delay 0 1p
+
 * Time since the fourth counted edge
-barm 0 armed i = 10m * high(v(xdiv.q2)) * max(0, 1 - v(armed))
+barm 0 armed i = 10m * running() * high(v(xdiv.q2)) * max(0, 1 - v(armed))
 carm armed 0 1p
-bclock 0 elapsed i = 1m * v(armed)
+bclock 0 elapsed i = 1m * running() * v(armed)
 cclock elapsed 0 1p
 
 * Reference edges
-* The first comes while the ring is held, as in the search. The second comes 0.4
-* periods after the fifth counted edge and sets the ring's phase at its pulse. The
-* third follows the second by two periods less the advance, so that its pulse pulls
-* the edge after the counted one early at every corner without a calibration run.
+* The first comes while the ring is held, as in the search. The second puts its pulse
+* about 1 ns ahead of the sixth edge's p1 fall, which sets the ring's phase at every
+* corner. The third follows it by two periods less the advance, so that its pulse
+* pulls the edge after the counted one early by a little, with no calibration run.
 .param advance = 0.15
+.func phase() {v(elapsed) - v(two_periods) + 0.6 + v(replica_delay)}
 bref ref_src 0 v = {vdd} * (after(time * 1e9 - 0.5) - after(time * 1e9 - 6)
-+ + v(armed) * (after(v(elapsed) - 0.7 * v(two_periods)) - after(v(elapsed) - 1.2 * v(two_periods))
-+ + after(v(elapsed) - 1.7 * v(two_periods) + {advance})))
++ + v(armed) * (after(phase()) - after(phase() - 0.3 * v(two_periods))
++ + after(phase() - v(two_periods) + {advance})))
 rref ref_src ref_in 50
 xref ref_in ref_b ref_buf vdd 0 ref_buffer
 
@@ -55,7 +61,7 @@ cword word_clk 0 20f
 set num_threads=1
 option method=gear reltol=1e-4 rshunt=1e12
 save ref_buf inj tap4 xcmp.flag_late xcmp.flag_b_late replica early
-+ xcmp.tap0 xcmp.tap_centre xcmp.tap_late xcmp.clk_cmp two_periods p1
++ xcmp.tap0 xcmp.tap_centre xcmp.tap_late xcmp.clk_cmp two_periods replica_delay p1
 tran 10p 58n 0 50p
 let flag_diff = v(xcmp.flag_late) - v(xcmp.flag_b_late)
 wrdata timing.txt v(ref_buf) v(inj) v(tap4) flag_diff v(replica) v(xcmp.tap0) v(xcmp.tap_centre) v(xcmp.tap_late) v(xcmp.clk_cmp) v(early) v(two_periods) v(p1)
