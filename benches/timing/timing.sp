@@ -22,25 +22,42 @@ bperiod 0 two_periods i = 1m * running() * high(v(xdiv.q1)) * (1 - high(v(xdiv.q
 cperiod two_periods 0 1p
 
 * Replica delay after the first reference edge
-breplica 0 replica_delay i = 1m * high(v(ref_buf)) * (1 - high(v(replica))) * (1 - v(armed))
+breplica 0 replica_delay i = 1m * high(v(ref_src)) * (1 - high(v(replica))) * (1 - v(armed))
 creplica replica_delay 0 1p
 
-* Time since the fourth counted edge
-barm 0 armed i = 10m * running() * high(v(xdiv.q2)) * max(0, 1 - v(armed))
+* Time since the p1 fall at the fourth counted edge
+barm 0 armed i = 10m * running() * high(v(xdiv.q2)) * (1 - high(v(p1))) * max(0, 1 - v(armed))
 carm armed 0 1p
-bclock 0 elapsed i = 1m * running() * v(armed)
+bclock 0 elapsed i = 1m * v(armed)
 cclock elapsed 0 1p
+
+* Delay from the second reference edge to its pulse
+bstart 0 pulse_start i = 10m * v(armed) * high(v(inj)) * max(0, 1 - v(pulse_start))
+cstart pulse_start 0 1p
+bend 0 pulse_end i = 10m * v(pulse_start) * (1 - high(v(inj))) * max(0, 1 - v(pulse_end))
+cend pulse_end 0 1p
+bdelay 0 pulse_delay i = 1m * v(armed) * high(v(ref_src)) * (1 - v(pulse_start))
+cdelay pulse_delay 0 1p
+
+* Time since the first free p1 fall after that pulse
+brise 0 rise_after i = 10m * v(pulse_end) * high(v(p1)) * max(0, 1 - v(rise_after))
+crise rise_after 0 1p
+bfall 0 fall_after i = 10m * v(rise_after) * (1 - high(v(p1))) * max(0, 1 - v(fall_after))
+cfall fall_after 0 1p
+bsince 0 since_fall i = 1m * v(fall_after)
+csince since_fall 0 1p
 
 * Reference edges
 * The first comes while the ring is held, as in the search. The second puts its pulse
-* about 1 ns ahead of the sixth edge's p1 fall, which sets the ring's phase at every
-* corner. The third follows it by two periods less the advance, so that its pulse
-* pulls the edge after the counted one early by a little, with no calibration run.
-.param advance = 0.15
-.func phase() {v(elapsed) - v(two_periods) + 0.6 + v(replica_delay)}
+* about 0.5 ns ahead of the p1 fall two periods after the fourth counted edge, which
+* sets the ring's phase at every corner. The third puts its pulse the advance ahead
+* of the p1 fall one period after the first free fall that follows, so that it pulls
+* the edge after the counted one early by a little. Every time comes from the
+* measured period and pulse delays, with no calibration run.
+.param advance = 0.25
 bref ref_src 0 v = {vdd} * (after(time * 1e9 - 0.5) - after(time * 1e9 - 6)
-+ + v(armed) * (after(phase()) - after(phase() - 0.3 * v(two_periods))
-+ + after(phase() - v(two_periods) + {advance})))
++ + v(armed) * after(v(elapsed) - v(two_periods) + 0.7 + v(replica_delay)) * (1 - v(pulse_end))
++ + v(fall_after) * after(v(since_fall) - 0.5 * v(two_periods) + {advance} + v(pulse_delay)))
 rref ref_src ref_in 50
 xref ref_in ref_b ref_buf vdd 0 ref_buffer
 
