@@ -38,25 +38,23 @@ rises = {name: crossings(time, wave[name], half) for name in names if name != "f
 rises["flag"] = crossings(time, wave["flag"], 0.0)
 falls_inj = crossings(time, wave["inj"], half, rising=False)
 
-# Check the three reference edges
-if len(rises["ref_buf"]) != 3:
-    fail(f"{len(rises['ref_buf'])} reference edges instead of 3, so the period was not measured")
-search_ref, phase_ref, ref_edge = rises["ref_buf"]
+# Check the two reference edges
+if len(rises["ref_buf"]) != 2:
+    fail(f"{len(rises['ref_buf'])} reference edges instead of 2, so the period or the pulse delay was not measured")
+search_ref, ref_edge = rises["ref_buf"]
 release = first_after(falls_inj, search_ref, "release")
 edges = rises["tap4"][rises["tap4"] > release]
 if len(edges) < 10:
     fail(f"only {len(edges)} counted edges after the release at {release * 1e9:.3f} ns")
 
-# Measure the free ring between its second edge and the phase-setting pulse
-free = edges[(edges > edges[0]) & (edges < phase_ref)]
-if len(free) < 3:
-    fail("fewer than three free-running edges before the phase-setting pulse")
+# Measure the free ring from its second edge to the counted one
+free = edges[1:8]
 period = np.mean(np.diff(free))
 print(f"natural_period_ps = {period * 1e12:.1f}")
 
 # Find the measured pulse and the counted edge
 pulse = first_after(rises["inj"], ref_edge, "pulse")
-flag = first_after(rises["flag"], phase_ref, "flag")
+flag = first_after(rises["flag"], edges[6], "flag")
 counted = edges[edges < flag][-1]
 if counted != edges[7]:
     fail(f"the flag followed edge {np.nonzero(edges == counted)[0][0] + 1}, not the eighth")

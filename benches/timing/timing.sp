@@ -18,48 +18,48 @@ xdsel1 tap_sel1 0 vdrive 0 sg13g2_buf_1
 .func high(x) {0.5 * (1 + tanh(40 * (x - {vdd} / 2)))}
 .func after(x) {0.5 * (1 + tanh(50 * x))}
 .func running() {1 - high(v(hold))}
-bperiod 0 two_periods i = 1m * running() * high(v(xdiv.q1)) * (1 - high(v(xdiv.q2))) * (1 - v(armed))
+.func low(x) {0.5 * (1 - tanh(40 * (x - 0.5 * {vdd})))}
+.func top(x) {0.5 * (1 + tanh(40 * (x - 0.6 * {vdd})))}
+bperiod 0 two_periods i = 1m * running() * high(v(xdiv.q1)) * (1 - high(v(xdiv.q2))) * (1 - v(fallen))
 cperiod two_periods 0 1p
 
-* Replica delay after the first reference edge
-breplica 0 replica_delay i = 1m * high(v(ref_src)) * (1 - high(v(replica))) * (1 - v(armed))
-creplica replica_delay 0 1p
-
-* Time since the p1 fall at the fourth counted edge
-barm 0 armed i = 10m * running() * high(v(xdiv.q2)) * (1 - high(v(p1))) * max(0, 1 - v(armed))
-carm armed 0 1p
-bclock 0 elapsed i = 1m * v(armed)
-cclock elapsed 0 1p
-
-* Delay from the second reference edge to its pulse
-bstart 0 pulse_start i = 10m * v(armed) * high(v(inj)) * max(0, 1 - v(pulse_start))
-cstart pulse_start 0 1p
-bend 0 pulse_end i = 10m * v(pulse_start) * (1 - high(v(inj))) * max(0, 1 - v(pulse_end))
-cend pulse_end 0 1p
-bdelay 0 pulse_delay i = 1m * v(armed) * high(v(ref_src)) * (1 - v(pulse_start))
+* Pulse delay of an idle copy of the pulse generator on the first reference edge
+bdelay 0 pulse_delay i = 1m * high(v(ref_src)) * (1 - v(probe_seen))
 cdelay pulse_delay 0 1p
+bseen 0 probe_seen i = 10m * high(v(probe_inj)) * max(0, 1 - v(probe_seen))
+cseen probe_seen 0 1p
 
-* Time since the first free p1 fall after that pulse
-brise 0 rise_after i = 10m * v(pulse_end) * high(v(p1)) * max(0, 1 - v(rise_after))
-crise rise_after 0 1p
-bfall 0 fall_after i = 10m * v(rise_after) * (1 - high(v(p1))) * max(0, 1 - v(fall_after))
-cfall fall_after 0 1p
-bsince 0 since_fall i = 1m * v(fall_after)
-csince since_fall 0 1p
+* Fifth p1 fall, found as a fall, a rise and a fall after the count of four
+* The first fall can come just before the fourth counted edge, so it is only used
+* to arm the rise. A higher level for rises keeps one edge from setting two
+* steps.
+barm 0 armed i = 10m * running() * high(v(xdiv.q2)) * low(v(p1)) * max(0, 1 - v(armed))
+carm armed 0 1p
+brise 0 risen i = 10m * v(armed) * top(v(p1)) * max(0, 1 - v(risen))
+crise risen 0 1p
+bfall 0 fallen i = 10m * v(risen) * low(v(p1)) * max(0, 1 - v(fallen))
+cfall fallen 0 1p
+bclock 0 elapsed i = 1m * v(fallen)
+cclock elapsed 0 1p
 
 * Reference edges
 * The first comes while the ring is held, as in the search. The second puts its pulse
-* about 0.5 ns ahead of the p1 fall two periods after the fourth counted edge, which
-* sets the ring's phase at every corner. The third puts its pulse the advance ahead
-* of the p1 fall one period after the first free fall that follows, so that it pulls
-* the edge after the counted one early by a little. Every time comes from the
-* measured period and pulse delays, with no calibration run.
-.param advance = 0.25
+* the advance ahead of the eighth p1 fall of the free ring, so that it pulls the edge
+* after the counted one early by a little. The times come from the measured period
+* and pulse delay, with no calibration run.
+.param advance = 0.3
 bref ref_src 0 v = {vdd} * (after(time * 1e9 - 0.5) - after(time * 1e9 - 6)
-+ + v(armed) * after(v(elapsed) - v(two_periods) + 0.7 + v(replica_delay)) * (1 - v(pulse_end))
-+ + v(fall_after) * after(v(since_fall) - 0.5 * v(two_periods) + {advance} + v(pulse_delay)))
++ + v(fallen) * after(v(elapsed) - 1.5 * v(two_periods) + {advance} + v(pulse_delay)))
 rref ref_src ref_in 50
 xref ref_in ref_b ref_buf vdd 0 ref_buffer
+
+* Idle pulse generator copy on its own reference buffer, with the switch and comparator loads
+rprobe ref_src probe_in 50
+xprobe_ref probe_in probe_b probe_buf vdd 0 ref_buffer
+xprobe probe_buf probe_b inj_en 0 vbp probe_inj probe_replica vdd 0 pulse_gen
+xprobe_sw 0 probe_inj 0 0 sg13_lv_nmos w=2u l=0.13u
+xprobe_lp probe_rep_b probe_replica vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xprobe_ln probe_rep_b probe_replica 0 0 sg13_lv_nmos w=0.6u l=0.13u
 
 * Ring, pulse generator, divider and comparator
 xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 tap2 tap2_b tap4 tap4_b vdd 0 ring_core
@@ -78,8 +78,8 @@ cword word_clk 0 20f
 set num_threads=1
 option method=gear reltol=1e-4 rshunt=1e12
 save ref_buf inj tap4 xcmp.flag_late xcmp.flag_b_late replica early
-+ xcmp.tap0 xcmp.tap_centre xcmp.tap_late xcmp.clk_cmp two_periods replica_delay p1
-tran 10p 58n 0 50p
++ xcmp.tap0 xcmp.tap_centre xcmp.tap_late xcmp.clk_cmp two_periods pulse_delay p1
+tran 10p 56n 0 50p
 let flag_diff = v(xcmp.flag_late) - v(xcmp.flag_b_late)
 wrdata timing.txt v(ref_buf) v(inj) v(tap4) flag_diff v(replica) v(xcmp.tap0) v(xcmp.tap_centre) v(xcmp.tap_late) v(xcmp.clk_cmp) v(early) v(two_periods) v(p1)
 .endc
