@@ -717,16 +717,15 @@ at typical 1.2 V.
 
 The timing testbench (``timing``) runs the ring, the pulse generator, the
 divider and the comparator with a fixed tuning current for each corner. The
-ring is released from ``hold`` with the reference low, and the divider's
-count of six, delayed by an RC for each corner and supply, places the one
-reference edge so that the pulse forces the eighth counted edge shortly
-after its zero-error instant. The zero-error instant is the forced ring's
-second following edge carried back by two natural periods. Each threshold
-is the tap's clock edge less the flag path's delay, against that instant.
-The bench fails when the pulse does not force the edge. A maximum step of
-25 ps instead of 50 ps moved the thresholds at typical 1.2 V by 3 ps.
-Figures below are schematic, nominal, with the ring core and pulse
-generator of the shared-rail line at their first versions:
+zero-error instant is the forced ring's second following edge carried back
+by two natural periods. Each threshold is the tap's clock edge less the flag
+path's delay, against that instant. The bench fails when the pulse does not
+force the edge. The way the reference edge is placed is described in the
+section on ``early_late`` at the end. A maximum step of 25 ps instead of
+50 ps moved the thresholds at typical 1.2 V by 3 ps. The figures below came
+from an earlier version of the bench, which placed its one reference edge
+with an RC tuned for each corner and supply on the first versions of the
+shared-rail ring core and pulse generator:
 
 .. list-table::
    :header-rows: 1
@@ -806,3 +805,165 @@ tolerance of 1e-3 and a 100 ps maximum step took 15 s but moved the drop
 threshold by 16 ps. The comparator has 141 devices (139 before), because
 the flag path's copy of the select gates and the centre tap's delay gates
 outweigh the flip-flop that the copy saves.
+
+early_late
+----------
+
+The comparator is still clocked from the pulse generator's replica, through
+a copy of the divider's input buffer and a copy of the flag flip-flop, with
+the ports listed under "Divider and comparator". Its flag path keeps one
+long-channel stage, which puts the early tap just after the zero-error
+instant at typical 1.2 V.
+
+Placing the reference edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The timing testbench finds the zero-error instant on the blocks as they are,
+with no tuning for a corner or supply. It gives the circuit two reference
+edges:
+
+- The first comes at 0.5 ns while the ring is held, as in the search, so the
+  ring restarts at the end of its pulse. An idle copy of the pulse generator
+  on a reference buffer of its own gives the delay from the reference source
+  to the injection pulse on the same edge.
+- The ring's period is taken from the divider's counts 2 and 3. The fifth
+  p1 fall after the release is found as a fall, a rise and a fall after the
+  count of four, and the second reference edge is placed so that its pulse
+  comes 0.3 ns (``advance``) ahead of the eighth p1 fall of the free ring.
+
+The script fails when there are not exactly two reference edges, when the
+flag does not follow the eighth counted edge, or when the pulse moves the
+next edge early by less than 10 ps or more than 500 ps. It prints that
+amount as ``forced_by_ps``. The search's centre-tap threshold is printed as
+``search_centre_threshold_ps``. It is taken against the eighth edge of the
+free ring released at the end of the first pulse, with the centre tap of a
+reference edge eight natural periods after the first one.
+
+Figures
+~~~~~~~
+
+Schematic, nominal, ``benches/timing/run.sh`` at each point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - drop threshold
+     - late threshold
+     - centre tap, tracking / search
+     - forced by
+     - CPU
+   * - typical, 1.2 V
+     - 22.6 ps
+     - 252.2 ps
+     - -1480.8 / -573.1 ps
+     - 155.8 ps
+     - 46.4 s
+   * - typical, 0.9 V
+     - -436.4 ps
+     - -41.7 ps
+     - -1513.6 / -968.0 ps
+     - 420.1 ps
+     - 39.3 s
+   * - typical, 1.32 V
+     - no figure
+     -
+     -
+     - -1.0 ps
+     - 44.7 s
+   * - slow, 0.9 V
+     - -1422.0 ps
+     - -852.0 ps
+     - -2864.0 / -2541.8 ps
+     - 46.1 ps
+     - 46.6 s
+   * - slow, 1.32 V
+     - 28.2 ps
+     - 271.5 ps
+     - -1879.7 / -1143.5 ps
+     - 272.0 ps
+     - 49.7 s
+   * - fast, 0.9 V
+     - -167.9 ps
+     - 130.1 ps
+     - -919.4 / 56.7 ps
+     - 256.0 ps
+     - 36.7 s
+   * - fast, 1.32 V
+     - no figure
+     -
+     -
+     - -91.9 ps
+     - 47.9 s
+
+``drop_threshold_typical`` is met. ``drop_threshold`` is met at slow
+1.32 V only, missed at the three 0.9 V points, and has no figure at typical
+and fast 1.32 V, where the bench fails. The search's centre tap sits 0.6 to
+1.1 ns from the tracking threshold at every point but fast 0.9 V, several
+code steps of about 150 ps, so the search and tracking do not agree within
+one step. A point costs 37 to 50 s of CPU against the 10 s aimed for,
+because the divider needs eight periods from the release.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Reference placed by an RC
+   The RC after the count of six, tuned on the first shared-rail blocks, put
+   the pulse 165 ps late at typical 1.2 V on the integrated blocks, so it
+   held the edge instead of forcing it. The bench now times the edge from
+   the ring's measured period and p1 falls and the measured pulse delay.
+
+Timers at their operating point
+   The bench's integrators sit on 1 pF with only ``rshunt`` to ground, so
+   the operating point put them at up to 2 kV at 0.9 V, and the reference
+   never fell. Their currents are now zero while ``hold`` is high.
+
+Replica that never fired
+   A phase-setting reference edge 3 ns long ended before the replica stage
+   switched at slow 0.9 V (3.7 ns from the reference). The bench no longer
+   uses a phase-setting edge.
+
+Forced amount moves the threshold
+   At typical 1.2 V the drop threshold fell from 52.8 to 13.1 ps as the
+   forced amount rose from 74 to 257 ps, and from 48.6 to 22.6 ps between
+   32 and 156 ps, because the counted edge then sits closer to the pulse.
+   An advance of 0.15 ns gave a pulse that held rather than forced the edge
+   at slow 0.9 V, where the pulse (about 2 ns) outlasts p1's low phase
+   (1.9 ns), so 0.3 ns is used. The figures therefore carry about 0.2 ps of
+   error a picosecond of ``forced_by_ps``.
+
+No forced edge at 1.32 V
+   At typical 1.32 V, p1 is high for about 3.8 ns and low for about 1 ns.
+   A pulse 0.45 ns ahead of the p1 fall pulled p1 down early,
+   but p1 still rose at its own time and the following tap4 rises did not
+   move (fast 1.32 V fails the same way), because the rising and falling waves of the pseudo-differential
+   ring travel apart and the counted rise follows the p1 rise. The bench's
+   zero-error instant, taken from the second edge after the pulse, is
+   therefore not defined there. Placing the measured pulse two periods
+   after a phase-setting pulse gave figures at 1.32 V (typical 65.0 ps,
+   slow 24.5 ps, fast -26.0 ps, with forced amounts of 116, 103 and 188 ps)
+   but failed at slow 0.9 V, where the phase-setting pulse came after the
+   p1 fall. The zero-error instant at these points
+   needs the steady state of a ring locked at exactly eight periods, or a
+   measure taken from the p1 rise, and that costs more than one short run.
+
+Clock path with a switch copy
+   A trial comparator took its clock from ``inj`` and ``vbp`` through a copy
+   of stage 1 on a rail like ``rail_1`` (main inverters tied to the state
+   that p4 and n4 hold before a forced edge), a copy of the 2/0.13 um
+   switch and an identical tap restorer. With the present flag path it
+   gave 499.5 ps (typical 1.2 V), 354.2 ps (typical 0.9 V), 467.0 ps (fast
+   0.9 V), 450.6 ps (slow 1.32 V) and -380.4 ps (slow 0.9 V) on an earlier
+   version of this bench. Against the present cell, that moved the 0.9 V
+   points up by 640 to 1040 ps and typical 1.2 V by 480 ps. The clock then comes about one stage delay
+   after the counted edge's instant, and the flag path must grow by about
+   450 ps with a delay that does not slow at 0.9 V. Long-channel stages slow
+   by 1.6 to 1.9 times from 1.2 to 0.9 V, which loses the gain. A copy of a
+   ring stage on its own starved rail, driven by the full-swing flag, never
+   switched within the flag's 1 ns, because its latch held it. Slow 0.9 V
+   stays 730 to 880 ps below the other points even with the copy,
+   because the ring's own phase from a p1 fall to the next tap4 rise spans
+   +162 ps (slow 0.9 V) to -612 ps (typical 1.2 V), taken modulo the period,
+   while the copy's tap comes 348 to 848 ps after ``inj``. The ring's
+   tap restorer, which sets that spread, belongs to ``ring_core``. The trial
+   is not in the design, and the comparator's ports are unchanged.
