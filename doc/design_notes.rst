@@ -574,8 +574,8 @@ point          result                                                 power
 fast 1.32 V    lock after 54.26 cycles at code 42, ratio 7.999998,    232.4 uW
                code span 0, period deviation 139.1 ps, duty 56.6 to
                57.5%, ring 0.41% slow at the settled code
-typical 1.2 V  search ended at code 113, tracking moved the code down  168.8 uW
-               one LSB a window to 105 by cycle 80, no lock
+typical 1.2 V  search ended at code 113, tracking moved the code       168.8 uW
+               down one LSB a window to 105 by cycle 80, no lock
 typical 0.9 V  search ended at 127, down to 121 by cycle 80, no lock   102.5 uW
 slow 0.9 V     search ended at 205, down to 197 by cycle 80, no lock   105.1 uW
 =============  =====================================================  ===========

@@ -79,19 +79,15 @@ notes, "Second ring in the whole circuit").
 
 ## CPU time
 
-The last whole `.ci/run` on a clean clone, made on the commit before the
-lock bench's read-out was mended, took 68.2 minutes on eight cores, which
-another design job shared, and 483 CPU-minutes of user time (357 MB peak
-for one process). The budget is 180 CPU-minutes for a whole `make test` and
-15 CPU-minutes for one bench point, so it is about 300 CPU-minutes over. Its
-longest points were the seven `lock` points, each 50 to 56 minutes of wall
-time on a loaded machine (a run that never locks goes to 80 reference
-cycles), and `coderange` points
-took about 40 to 60 s each (120 points). That run ended SIGNOFF FAIL,
-because three `lock` points that never lock stopped in the bench's own
-read-out (a name left undefined when it was shared with the slip cases).
-The mended read-out was rerun on those three points' saved waveforms and in
-three `signoff sim` runs of the `lock` bench, not in a whole run. One point of
+The last whole `.ci/run` on a clean clone, made on commit f33ebdd (the
+first ring with the slip repair of the tracker), took 71.6 minutes on eight
+cores and 541 CPU-minutes of user time (358 MB peak for one process), and
+ended SIGNOFF OPEN with both planted faults caught. The budget is 180
+CPU-minutes for a whole `make test` and 15 CPU-minutes for one bench point,
+so it is about 360 CPU-minutes over. Its longest points were the seven
+`lock` points, each 46 to 61 minutes of wall time, one core each (a run
+that never locks goes to 80 reference cycles), and `coderange` points took
+about 40 to 60 s each (120 points). One point of
 each bench, from single `signoff sim` runs on a shared machine:
 
 | bench | points in a whole run | CPU a point |
