@@ -85,7 +85,8 @@ cores and 541 CPU-minutes of user time (358 MB peak for one process), and
 ended SIGNOFF OPEN with both planted faults caught. The budget is 180
 CPU-minutes for a whole `make test` and 15 CPU-minutes for one bench point,
 so it is about 360 CPU-minutes over. Its longest points were the seven
-`lock` points, each 46 to 61 minutes of wall time, one core each (a run
+`lock` points, each 46 to 61 minutes of wall time on one core, three to four
+times the 15 CPU-minutes allowed for one point (a run
 that never locks goes to 80 reference cycles), and `coderange` points took
 about 40 to 60 s each (120 points). One point of
 each bench, from single `signoff sim` runs on a shared machine:
