@@ -22,31 +22,26 @@ free-running frequency on target in the background with a dead band.
 
 ## Results
 
-Every figure below is from the schematic: no block is drawn yet, so nothing
-comes from an extracted layout or from a model. Each names its run, a
-`signoff sim` of the named bench at the named point, made with the cells of
-the previous revision (the `lock` points with the tracker through d_cosim).
-Since then the tracker counts only consistent windows towards `lock`, and
-the benches stop after lock and take period deviation and duty from a
-converged run of their own, so the `lock` figures move. The design notes
-give the figures of the whole run made during that change (period deviation
-1027.7 ps and lock after 46.3 cycles at typical 1.2 V, no lock at fast and
-typical 0.9 V and at fast 1.32 V).
+Every figure below is from the schematic: the design's blocks are not
+drawn yet, so nothing comes from an extracted layout or from a model. Each
+comes from the whole clean-clone `.ci/run` of commit f33ebdd (see "CPU
+time"), the `lock` points with the tracker through d_cosim, and names its
+bench and point.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| multiply_typical | 7.999 to 8.001 | 7.999978 | `lock`, typical, 1.2 V | met |
-| multiply | 7.999 to 8.001 | 7.999999 at slow 0.9 V, 8.000007 at typical 1.32 V; 9 at typical and fast 0.9 V; 7.994884 at slow 1.32 V; 8.010150 at fast 1.32 V | `lock` | missed |
-| lock_time | 64 cycles | 38.3 at typical 1.2 V and slow 0.9 V, 46.3 at typical 1.32 V, 54.3 at slow 1.32 V, 62.3 at fast 1.32 V; no lock at typical 0.9 V | `lock` | missed |
-| code_after_lock | 1 LSB | 0 at every point run | `lock` | met where run |
-| period_deviation | 300 ps | 1105 ps at typical 1.2 V, 613 ps at slow 0.9 V, 646 ps at typical 1.32 V | `lock` | missed |
-| duty_low, duty_high | 45 to 55% | 47.2 to 52.7% at typical 1.2 V; 51.2 to 55.6% at slow 0.9 V; 43.2% low at fast 0.9 V | `lock` | missed at 0.9 V |
-| power | 300 uW | 197.6 uW | `lock`, typical, 1.2 V | met |
-| lock_range_below | 1.5% | 1.38% typical, 6.73% slow, 1.72% fast | `lockrange` | missed at typical |
-| lock_range_above | 1.5% | 3.79% typical, 3.11% slow, 2.77% fast | `lockrange` | met |
-| range_below | 3% | 27.9% at typical 1.2 V; -5.3% at typical 0.9 V; -14.7% at fast 0.9 V | `coderange`, nominal | missed at 0.9 V |
-| range_above | 3% | 65% or more at every point | `coderange`, nominal | met |
-| code_step | 0.6% | 0.42 to 0.82%, worst at fast 1.32 V | `coderange`, nominal | missed at 1.2 and 1.32 V |
+| multiply_typical | 7.999 to 8.001 | 8.000000 | `lock`, typical, 1.2 V | met |
+| multiply | 7.999 to 8.001 | 7.999997 to 8.000000 at slow 0.9 V, slow and typical 1.32 V; 8.999998 at typical 0.9 V, 8.991565 at fast 0.9 V, 7.997200 at fast 1.32 V | `lock` | missed |
+| lock_time | 64 cycles | 46.26 at typical 1.2 V, 46.27 at slow 0.9 V, 54.26 at typical and slow 1.32 V; no lock in 80 at typical and fast 0.9 V and fast 1.32 V | `lock` | missed |
+| code_after_lock | 1 LSB | 0 at every point | `lock` | met |
+| period_deviation | 300 ps | 1028.1 ps at typical 1.2 V, 433.6 to 640.3 ps where the ring locks, up to 4746.5 ps where it does not | `lock` | missed |
+| duty_low, duty_high | 45 to 55% | 47.6 to 52.7% at typical 1.2 V; 29.6 to 67.9% at typical 0.9 V; 42.4% low at fast 0.9 V; 57.8% high at fast 1.32 V | `lock` | missed |
+| power | 300 uW | 198.0 uW | `lock`, typical, 1.2 V | met |
+| lock_range_below | 1.5% | 1.37% typical, 4% or more slow, 1.37% fast | `lockrange` | missed |
+| lock_range_above | 1.5% | 4% or more typical and fast, 3.14% slow | `lockrange` | met |
+| range_below | 3% | -22.2% worst (fast 0.9 V); code 0 above 200 MHz in every sample at typical and fast 0.9 V | `coderange`, 20 samples | missed at 0.9 V |
+| range_above | 3% | 57.3% worst (slow 1.32 V) | `coderange`, 20 samples | met |
+| code_step | 0.6% | 0.38 to 0.92%, worst at fast 1.32 V | `coderange`, 20 samples | missed at 1.32 V and fast 0.9 V |
 | dac_monotonic | 0 LSB | 0.555 LSB worst over 20 samples a corner | `dac`, 20 samples | met |
 | startup | 200 ns | 8.85 ns | `startup`, slow | met |
 | controller_reset | 0 | 0 unknown outputs | `controller` | met |
@@ -56,8 +51,8 @@ typical 0.9 V and at fast 1.32 V).
 | flow rows | | the flow is not built | | pending |
 
 The free-running frequency at the settled code, printed by `lock` as
-`free_error_pct`, is -1.8% at typical 1.2 V. The DAC settles a code step
-(127 to 128, and 64 to 192) to 0.25 LSB in under 7.1 ns at the slow corner,
+`free_error_pct`, is -1.77% at typical 1.2 V. The DAC settles a code step
+(127 to 128, and 64 to 192) to 0.25 LSB in 6.8 and 6.7 ns at the slow corner,
 within the 20 ns that `hold` gives.
 
 Two records come from runs outside CI, each on the schematic at nominal.
@@ -86,10 +81,10 @@ ended SIGNOFF OPEN with both planted faults caught. The budget is 180
 CPU-minutes for a whole `make test` and 15 CPU-minutes for one bench point,
 so it is about 360 CPU-minutes over. Its longest points were the seven
 `lock` points, each 46 to 61 minutes of wall time on one core, three to four
-times the 15 CPU-minutes allowed for one point (a run
-that never locks goes to 80 reference cycles), and `coderange` points took
-about 40 to 60 s each (120 points). One point of
-each bench, from single `signoff sim` runs on a shared machine:
+times the 15 CPU-minutes allowed for one point (each point runs on one
+thread, so its wall time stands for its CPU time, which was not recorded
+apart; a run that never locks goes to 80 reference cycles), and `coderange`
+points took about 40 to 60 s each (120 points). One point of each bench, from single `signoff sim` runs on a shared machine:
 
 | bench | points in a whole run | CPU a point |
 |---|---|---|
