@@ -93,12 +93,12 @@ def report(bench, name, code, period, periods):
     return frequency
 
 
-def free_running(bench, name, vdd, code, circuit=whole_top, step=25e-12, stop=FIRST_STOP):
+def free_running(bench, name, vdd, code, circuit=whole_top, step=25e-12, stop=FIRST_STOP, options=testbench.GEAR):
     """Return the free-running frequency at a code, injection off and hold released."""
     # Hold the reference low. Its edges move the mean frequency by about 0.1 %,
     # while averaging over a whole reference period after settling would double the run.
     reference = 0
-    body = circuit(vdd, code, reference, 0, hold_release(vdd)) + "\n.option method=gear reltol=1e-3\n"
+    body = circuit(vdd, code, reference, 0, hold_release(vdd)) + f"\n.option {options}\n"
     probe = testbench.COUNTED_PROBE
     for attempt in range(RUNS):
         control = f"""save {probe}

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Injection lock range bench"""
 
+import argparse
 import math
 import os
 import sys
@@ -12,180 +13,220 @@ sys.path.insert(0, str(HERE.parent / "coderange"))
 
 import freerun  # noqa: E402
 import phase  # noqa: E402
+import testbench  # noqa: E402
 from freerun import BenchError, say  # noqa: E402
 from measure.edges import EdgeError  # noqa: E402
 
 BENCH = "lockrange"
 RATIO = 8
-EDGE = freerun.EDGE
-FIRST_EDGE = 3e-9
-NEAR_PCT = 3.0
-SEARCH_RUNS = 3
-RUN_PERIODS = 10
-F0_PERIODS = 25
+EDGE = testbench.EDGE
+FIRST_EDGE = 10e-9
+TARGET_HZ = testbench.TARGET_HZ
+SEARCH_RUNS = 6
 
-# Reference periods held before each ramp, then one ramp each side, at 0.17 % a
-# reference period. A ring that holds its phase to the end of a ramp reports the
-# ramp's reach as a lower bound, which is over twice the 1.5 % it must reach.
-LEAD = 5
-RAMP = 24
-REACH = 0.04
+# Offsets of the reference from f0/8, in %, each side of zero
+OFFSETS_PCT = (0.75, 1.5)
 
-# Limit the time step to 50 ps, at half the cost of 25 ps. The ring then runs about
-# 0.6 % slow, but f0 is found with the same limit, so the offsets keep their size.
-STEP = 50e-12
+# Reference periods at each offset, the first SETTLE of which are left to pull in.
+# Before each switch-on the injection is off for GAP periods, the last of which is
+# lengthened by a fraction of a ring period, so that every offset starts from
+# another phase.
+SEGMENT = 12
+SETTLE = 6
+GAP = 2
+SHIFTS = (0.5, 0.2, 0.8, 0.35, 0.65)
 
-# The whole top costs too much for two ramps of 35 reference periods, so the ring
-# runs with the blocks that set its frequency and injection and the loads they see.
-# A second output buffer stands in for the divider, whose input pair is the same.
-CORE = """
-.subckt lock_core ref_in iref code0 code1 code2 code3 code4 code5 code6 code7 inj_en hold vdd vss
-xref ref_in ref_b ref_clk vdd vss ref_buffer
-xdac iref code0 code1 code2 code3 code4 code5 code6 code7 itune vdd vss tune_dac
-xring itune inj vbp p1 n1 p2 n2 p3 n3 p4 n4 vdd vss ring_core
-xpulse ref_clk ref_b inj_en hold itune vbp inj vdd vss pulse_gen
+# A locked phase repeats every other period within a fiftieth of a ring period, and
+# its two alternating values differ by at most a twentieth
+SPREAD = 1 / 50
+ALTERNATION = 1 / 20
 
-* output buffer and divider stand-in
-xout p2 n2 clk_out vdd vss out_buffer
-cclkwire clk_out vss 20f
-xdivin p4 n4 divin_out vdd vss out_buffer
-
-* comparator gates on ref_b
-xcmpinv cmp_inv ref_b vdd vss sg13g2_inv_1
-xcmpdly cmp_late ref_b vdd vss sg13g2_dlygate4sd3_1
-xcmpnand cmp_rst ref_b vdd vdd vss sg13g2_nand2_1
-.ends lock_core
-"""
+# The whole top runs on the trapezoidal rule at a 25 ps step, which the design notes
+# show converged for this bench; Gear at a longer step damps the injected cycle and
+# reads a different lock range. The free-running frequency is found the same way.
+OPTIONS = "method=trap reltol=1e-3"
+STEP = 25e-12
 
 
-def core(vdd, code, reference, inj_en, hold):
-    return freerun.sources(vdd, code, reference, inj_en, hold) + CORE + """
-xdut ref_in iref code0 code1 code2 code3 code4 code5 code6 code7 inj_en hold vdd 0 lock_core
-"""
+def held_case(sign):
+    """Return the segments of a ring released in phase and moved to each offset in turn."""
+    return [(0.0, None)] + [(sign * offset, None) for offset in OFFSETS_PCT]
 
 
-def simulate(name, title, vdd, code, reference, inj_en, stop):
-    body = core(vdd, code, reference, inj_en, freerun.hold_release(vdd)) + "\n.option method=gear reltol=1e-3\n"
-    probe = freerun.testbench.COUNTED_PROBE
-    control = f"""save {probe}
-tran 10p {stop:.4g} 0 {STEP:.4g}
-wrdata {name}.txt {probe}"""
-    folder = freerun.run(BENCH, name, freerun.deck(title, body, control))
-    return [time for time in freerun.rising(folder / f"{name}.txt", vdd) if time > freerun.HOLD_RELEASE]
+def switched_case():
+    """Return the segments of injection switched on at every offset, each after a gap."""
+    offsets = [0.0] + [sign * offset for offset in OFFSETS_PCT for sign in (1, -1)]
+    return [(offset, shift) for offset, shift in zip(offsets, SHIFTS)]
 
 
-def secant_code(points):
-    """Return the code whose frequency the two points nearest the target point to."""
-    (code_a, frequency_a), (code_b, frequency_b) = sorted(
-        points.items(), key=lambda item: abs(math.log(item[1] / freerun.TARGET_HZ)))[:2]
-    slope = (math.log(frequency_b) - math.log(frequency_a)) / (code_b - code_a)
-    if slope <= 0:
-        raise BenchError(f"the frequency does not rise with the code ({points})")
-    code = code_a + math.log(freerun.TARGET_HZ / frequency_a) / slope
-    return min(max(round(code), 0), 255)
+CASES = {
+    "held_above": held_case(1),
+    "held_below": held_case(-1),
+    "switched": switched_case(),
+}
 
 
-def find_code(vdd):
-    """Return a code whose free-running frequency lies near the target, and that frequency f0."""
-    points = {}
-
-    def measure(code, stop=freerun.FIRST_STOP):
-        points[code] = freerun.free_running(BENCH, f"search{code}", vdd, code, core, STEP, stop)
-
-    # Start halfway to the end code that lies towards the target, then take secant steps
-    measure(128)
-    measure(64 if points[128] > freerun.TARGET_HZ else 192)
-    for attempt in range(SEARCH_RUNS):
-        code = secant_code(points)
-        if code in points:
-            break
-        measure(code, freerun.HOLD_RELEASE + RUN_PERIODS / freerun.TARGET_HZ)
-        if abs(points[code] / freerun.TARGET_HZ - 1) * 100 <= NEAR_PCT:
-            break
-    code = min(points, key=lambda key: abs(math.log(points[key] / freerun.TARGET_HZ)))
-    say(BENCH, f"code {code} is nearest the target")
-
-    # Run the code again for longer. A slow part of the bias settling leaves the
-    # extrapolation from a short run about 0.15 % fast, which would shift both offsets.
-    f0 = freerun.free_running(BENCH, "free", vdd, code, core, STEP,
-                              freerun.HOLD_RELEASE + F0_PERIODS / points[code])
-    return code, f0
-
-
-def reference_pwl(vdd, periods):
-    """Return the PWL text of the reference and the middle of each of its rising edges."""
-    points = ["0 0"]
-    edges = []
-    start = FIRST_EDGE
-    for period in periods:
-        points += [f"{start:.10g} 0", f"{start + EDGE:.10g} {vdd}",
-                   f"{start + period / 2:.10g} {vdd}", f"{start + period / 2 + EDGE:.10g} 0"]
-        edges.append(start + EDGE / 2)
-        start += period
-    edges.append(start + EDGE / 2)
-    points.append(f"{start:.10g} 0")
-    points.append(f"{start + EDGE:.10g} {vdd}")
-    lines = [" ".join(points[index:index + 4]) for index in range(0, len(points), 4)]
-    return "pwl(" + "\n+ ".join(lines) + ")", edges
-
-
-def ramp(name, vdd, code, f0, start, end, steps):
-    """Ramp the reference offset from start to end, as fractions of f0/8, and return
-    the last offset in % at which the ring held its phase and the index of the lost edge."""
+def schedule(case, f0):
+    """Return the reference periods, whether each period's rising edge is injected,
+    and the offset and period indices of each judged segment."""
     period = RATIO / f0
-    periods = phase.ramp_periods(period / (1 + start), LEAD, steps, (1 + end) / (1 + start) - 1)
-    offsets = phase.offsets_pct(period, periods[:1] + periods)
-    reference, reference_edges = reference_pwl(vdd, periods)
-    ring_edges = simulate(name, f"Birch-Lock lock range, reference ramp at code {code}", vdd, code, reference, vdd,
-                          reference_edges[-1] + 1.5 / f0)
+    ring = 1 / f0
+    periods, injected, segments = [period], [False], []
+    for offset, shift in CASES[case]:
+        reference = period / (1 + offset / 100)
+        if shift is not None:
+            gap = [reference] * GAP
+            gap[-1] += shift * ring
+            periods += gap
+            injected += [False] * GAP
+        first = len(periods)
+        periods += [reference] * SEGMENT
+        injected += [True] * SEGMENT
+        segments.append((offset, list(range(first, first + SEGMENT))))
 
-    # Follow the counted edge from the second last lead edge on
-    anchor = LEAD - 1
-    try:
-        phases = phase.counted_phases(reference_edges[anchor:], ring_edges, RATIO)
-        lost, reason = phase.first_loss(phases, 1 / f0)
-    except phase.PhaseError as error:
-        raise BenchError(f"{name}: {error}") from None
-    if lost is None and len(phases) < len(reference_edges) - anchor:
-        lost, reason = len(phases), "the ring edges ran out"
+    # One period more, so that the last judged edge has a whole period after it
+    periods.append(periods[-1])
+    injected.append(False)
+    return periods, injected, segments
+
+
+def sources(vdd, periods, injected):
+    """Return the reference, injection enable and hold as PWL values, and the rising edges."""
+    reference = ["0 0"]
+    enable = ["0 0"]
+    rising = []
+    start = FIRST_EDGE
+    level = 0.0
+    for index, period in enumerate(periods):
+        fall = start + period / 2
+        reference += [f"{start:.10g} 0", f"{start + EDGE:.10g} {vdd}",
+                      f"{fall:.10g} {vdd}", f"{fall + EDGE:.10g} 0"]
+        rising.append(start + EDGE / 2)
+
+        # Launch enable on the falling edge before the rising edge it gates, as the tracker does
+        wanted = vdd if index + 1 < len(injected) and injected[index + 1] else 0.0
+        if wanted != level:
+            enable += [f"{fall:.10g} {level}", f"{fall + 50e-12:.10g} {wanted}"]
+            level = wanted
+        start += period
+    hold_end = FIRST_EDGE + periods[0] / 2
+    hold = f"pwl(0 {vdd} {hold_end:.10g} {vdd} {hold_end + EDGE:.10g} 0)"
+    return pwl(reference), pwl(enable), hold, rising, start
+
+
+def pwl(points):
+    lines = [" ".join(points[index:index + 4]) for index in range(0, len(points), 4)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def run_case(case, vdd, code, f0):
+    """Run one case on the whole top and return the verdict of each segment."""
+    periods, injected, segments = schedule(case, f0)
+    reference, enable, hold, rising, end = sources(vdd, periods, injected)
+    body = freerun.whole_top(vdd, code, reference, enable, hold)
+    control = f"""save v(clk_out)
+tran 10p {end:.6g} 0 {STEP:.4g}
+wrdata {case}.txt v(clk_out)"""
+    title = f"Birch-Lock lock range, {case.replace('_', ' ')} at code {code}"
+    folder = freerun.run(BENCH, case, testbench.deck(title, body, control, OPTIONS))
+    ring_edges = freerun.rising(folder / f"{case}.txt", vdd)
+
+    # Judge each segment on its own injected edges
+    verdicts = []
+    table = ["# offset_pct edge phase_ps"]
+    for offset, indices in segments:
+        edges = [rising[index] for index in indices]
+        try:
+            result = phase.judge(edges, ring_edges, RATIO, 1 / f0, SETTLE, SPREAD / f0, ALTERNATION / f0)
+            phases = phase.counted_phases(edges, ring_edges, RATIO)
+        except phase.PhaseError as error:
+            raise BenchError(f"{case} at {offset:+.2f} %: {error}") from None
+        table += [f"{offset:+.2f} {index} {value * 1e12:.1f}" for index, value in zip(indices, phases)]
+        state = "locked" if result["locked"] else f"not locked, {result['reason']}"
+        say(BENCH, f"{case} at {offset:+.2f} %: {state}; phase {result['phase_ps']:.0f} ps, "
+                   f"alternation {result['alternation_ps']:.0f} ps, spread {result['spread_ps']:.0f} ps")
+        verdicts.append((offset, result["locked"]))
 
     # Keep the phase table beside the waveform
-    table = Path(os.environ["SIGNOFF_DIR"]) / f"{name}_phase.txt"
-    table.write_text("# edge offset_pct phase_ps\n" + "".join(
-        f"{anchor + index} {offsets[anchor + index]:.4f} {value * 1e12:.1f}\n" for index, value in enumerate(phases)))
-
-    if lost is None:
-        say(BENCH, f"{name}: lock held to the end of the ramp at {offsets[-1]:+.3f} %")
-        return offsets[-1], None
-    held = offsets[anchor + lost - 1]
-    say(BENCH, f"{name}: {reason} at reference edge {anchor + lost}, offset {offsets[anchor + lost]:+.3f} %, "
-               f"last held at {held:+.3f} %")
-    return held, anchor + lost
+    (folder / f"{case}_phase.txt").write_text("\n".join(table) + "\n")
+    return verdicts
 
 
-def lock_limit(vdd, code, f0, side):
-    """Return the size of the last reference offset, in %, at which the ring held its phase."""
-    name = "below" if side < 0 else "above"
-    held, lost = ramp(name, vdd, code, f0, 0, side * REACH, RAMP)
-    if lost is None:
-        say(BENCH, f"{name}: {abs(held):.3f} % is a lower bound")
-    return abs(held)
+def find_code(vdd, code=None):
+    """Return the highest code whose free-running frequency is at most the target, as the
+    tracker settles, and that frequency."""
+    points = {}
+
+    def measure(trial):
+        if trial not in points:
+            points[trial] = freerun.free_running(BENCH, f"free{trial}", vdd, trial, freerun.whole_top, STEP,
+                                                 options=OPTIONS)
+        return points[trial]
+
+    if code is not None:
+        return code, measure(code)
+
+    # Take secant steps in log frequency from the middle and a quarter, then walk to the edge
+    measure(128)
+    measure(64 if points[128] > TARGET_HZ else 192)
+    for attempt in range(SEARCH_RUNS):
+        below = [trial for trial in points if points[trial] <= TARGET_HZ]
+        above = [trial for trial in points if points[trial] > TARGET_HZ]
+        if below and above and min(above) - max(below) == 1:
+            break
+        if below and max(below) == 255 or above and min(above) == 0:
+            break
+        nearest = sorted(points, key=lambda trial: abs(math.log(points[trial] / TARGET_HZ)))[:2]
+        (code_a, code_b) = nearest
+        slope = (math.log(points[code_b]) - math.log(points[code_a])) / (code_b - code_a)
+        if slope <= 0:
+            raise BenchError(f"the frequency does not rise with the code ({points})")
+        trial = min(max(math.floor(code_a + math.log(TARGET_HZ / points[code_a]) / slope), 0), 255)
+        if trial in points:
+            trial = trial + 1 if points[trial] <= TARGET_HZ else trial - 1
+        measure(trial)
+    below = [trial for trial in points if points[trial] <= TARGET_HZ]
+    if not below:
+        raise BenchError(f"no code runs at or below the target ({points})")
+    code = max(below)
+    if code < 255 and code + 1 not in points:
+        raise BenchError(f"the search did not bracket the target in {SEARCH_RUNS} runs ({points})")
+    say(BENCH, f"code {code} is the highest at or below the target")
+    return code, points[code]
+
+
+def reach(verdicts, sign):
+    """Return the largest offset on one side up to which every case locked, in %."""
+    reached = 0.0
+    for offset in (0.0,) + OFFSETS_PCT:
+        held = [locked for value, locked in verdicts if value == sign * offset]
+        if not held or not all(held):
+            return reached
+        reached = offset
+    return reached
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Injection lock range bench")
+    parser.add_argument("--code", type=int, help="hold this code instead of searching")
+    parser.add_argument("--case", choices=sorted(CASES), action="append", help="run only these cases")
+    arguments = parser.parse_args()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # Find a code near the target and its free-running frequency
-    code, f0 = find_code(vdd)
+    # Find the code and its free-running frequency, injection off
+    code, f0 = find_code(vdd, arguments.code)
 
-    # Ramp the reference away on each side, tracking frozen
-    below = lock_limit(vdd, code, f0, -1)
-    above = lock_limit(vdd, code, f0, +1)
+    # Run every case, tracking frozen
+    verdicts = []
+    for case in arguments.case or CASES:
+        verdicts += run_case(case, vdd, code, f0)
 
     print(f"code = {code}")
     print(f"f0_mhz = {f0 / 1e6:.3f}")
-    print(f"below_pct = {below:.3f}")
-    print(f"above_pct = {above:.3f}")
+    print(f"locked_cases = {sum(locked for _, locked in verdicts)}")
+    print(f"cases = {len(verdicts)}")
+    print(f"below_pct = {reach(verdicts, -1):.3f}")
+    print(f"above_pct = {reach(verdicts, 1):.3f}")
 
 
 if __name__ == "__main__":

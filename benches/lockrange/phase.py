@@ -1,4 +1,4 @@
-"""Ring phase against a ramped reference"""
+"""Ring phase against the reference"""
 
 import bisect
 import math
@@ -6,22 +6,6 @@ import math
 
 class PhaseError(ValueError):
     """Edges that give no phase"""
-
-
-def ramp_periods(period, lead, ramp, reach):
-    """Return the reference periods: lead periods at the start period, then ramp periods
-    moving linearly to the period of a frequency offset by reach (a fraction, signed)."""
-    if not period > 0 or not math.isfinite(period):
-        raise PhaseError(f"period {period!r} is not a positive finite number")
-    if lead < 2 or ramp < 1:
-        raise PhaseError(f"{lead} lead and {ramp} ramp periods, at least 2 and 1 are needed")
-    end = period / (1 + reach)
-    return [period] * lead + [period + (end - period) * step / ramp for step in range(1, ramp + 1)]
-
-
-def offsets_pct(start, periods):
-    """Return the frequency offset of each period from the start period, in %."""
-    return [(start / period - 1) * 100 for period in periods]
 
 
 def counted_phases(reference_edges, ring_edges, ratio):
@@ -48,28 +32,50 @@ def counted_phases(reference_edges, ring_edges, ratio):
     return phases
 
 
-def first_loss(phases, ring_period):
-    """Return the index of the first phase, from the third on, at which the ring stopped
-    holding its phase to the reference, and the reason, or None and an empty reason.
+def judge(reference_edges, ring_edges, ratio, ring_period, settle, spread_max, alternation_max):
+    """Judge lock over the reference periods that follow the first settle ones.
 
-    The phase may move by at most a quarter ring period from one reference edge to the
-    next, and the move itself may change by at most an eighth, so that a phase swinging
-    back and forth counts as lost like one that slipped. The phase may also drift by at
-    most half a ring period from the second phase, beyond which the counted edge lies
-    nearer the place of its neighbour.
+    The ring is locked when every judged reference period holds exactly ratio ring
+    edges, counted in a window centred on the locked phase, when the counted phase
+    repeats every other period within spread_max, and when its two alternating
+    values differ by at most alternation_max. Returns a dictionary with the
+    verdict, the reason for a miss, the mean phase, the alternation and the spread.
     """
-    if not ring_period > 0:
-        raise PhaseError(f"ring period {ring_period!r} is not positive")
-    if len(phases) < 3:
-        raise PhaseError(f"{len(phases)} phases, at least 3 are needed")
-    for index in range(2, len(phases)):
-        move = phases[index] - phases[index - 1]
-        move_before = phases[index - 1] - phases[index - 2]
-        drift = phases[index] - phases[1]
-        if abs(move) > ring_period / 4:
-            return index, f"phase moved by {move * 1e12:.0f} ps"
-        if abs(move - move_before) > ring_period / 8:
-            return index, f"phase move changed from {move_before * 1e12:.0f} to {move * 1e12:.0f} ps"
-        if abs(drift) > ring_period / 2:
-            return index, f"phase drifted by {drift * 1e12:.0f} ps"
-    return None, ""
+    if not ring_period > 0 or not math.isfinite(ring_period):
+        raise PhaseError(f"ring period {ring_period!r} is not a positive finite number")
+    if any(later <= earlier for earlier, later in zip(reference_edges, reference_edges[1:])):
+        raise PhaseError("reference edges out of order")
+    phases = counted_phases(reference_edges, ring_edges, ratio)
+    result = {"locked": False, "reason": "", "phase_ps": math.nan, "alternation_ps": math.nan,
+              "spread_ps": math.nan}
+    if len(phases) < len(reference_edges):
+        result["reason"] = f"the ring edges ran out after reference edge {len(phases) - 1}"
+        return result
+    judged = phases[settle:]
+    if len(judged) < 4:
+        raise PhaseError(f"{len(judged)} judged reference edges, at least 4 are needed")
+
+    # Count ring edges in each judged period, in a window centred on the locked phase
+    centre = sorted(judged)[len(judged) // 2] - ring_period / 2
+    edges = reference_edges[settle:]
+    counts = [bisect.bisect_left(ring_edges, later + centre) - bisect.bisect_left(ring_edges, earlier + centre)
+              for earlier, later in zip(edges, edges[1:])]
+
+    # Compare every other phase, and the two alternating values
+    even, odd = judged[0::2], judged[1::2]
+    spread = max(max(values) - min(values) for values in (even, odd))
+    alternation = abs(sum(even) / len(even) - sum(odd) / len(odd))
+    result.update(phase_ps=sum(judged) / len(judged) * 1e12, alternation_ps=alternation * 1e12,
+                  spread_ps=spread * 1e12)
+
+    wrong = [(index, count) for index, count in enumerate(counts) if count != ratio]
+    if wrong:
+        index, count = wrong[0]
+        result["reason"] = f"{count} ring edges in reference period {settle + index}"
+    elif spread > spread_max:
+        result["reason"] = f"phase spread {spread * 1e12:.0f} ps over every other period"
+    elif alternation > alternation_max:
+        result["reason"] = f"phase alternates by {alternation * 1e12:.0f} ps"
+    else:
+        result["locked"] = True
+    return result

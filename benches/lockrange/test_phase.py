@@ -13,36 +13,10 @@ from phase import PhaseError  # noqa: E402
 RING = 5e-9
 REFERENCE = 8 * RING
 PS = 1e-12
+SETTLE = 4
+SPREAD = RING / 50
+ALTERNATION = RING / 20
 
-
-def smooth(count, start=-400 * PS, move=40 * PS):
-    return [start + move * index for index in range(count)]
-
-
-# Reference ramp
-
-@pytest.mark.parametrize("reach", [0.05, -0.05])
-def test_ramp_starts_at_the_period_and_ends_at_the_reach(reach):
-    print(f"phase: ramp of {reach * 100:+.0f} % after 3 lead periods")
-    periods = phase.ramp_periods(REFERENCE, 3, 32, reach)
-    offsets = phase.offsets_pct(REFERENCE, periods)
-    assert len(periods) == 35
-    assert offsets[:3] == [0.0, 0.0, 0.0]
-    assert offsets[-1] == pytest.approx(reach * 100, rel=1e-12)
-    assert (offsets[4] - offsets[3]) * reach > 0
-    steps = [later - earlier for earlier, later in zip(periods[3:], periods[4:])]
-    assert max(steps) == pytest.approx(min(steps), rel=1e-9)
-
-
-def test_ramp_needs_a_lead_and_a_period():
-    print("phase: ramp without lead, and a zero period")
-    with pytest.raises(PhaseError, match="lead"):
-        phase.ramp_periods(REFERENCE, 1, 32, 0.05)
-    with pytest.raises(PhaseError, match="period"):
-        phase.ramp_periods(0.0, 3, 32, 0.05)
-
-
-# Counted ring edge
 
 def ring_locked(phases, ratio=8):
     """Return ring edges one ring period apart, moved so that every ratio-th edge lies at the given phases."""
@@ -53,10 +27,21 @@ def ring_locked(phases, ratio=8):
     return edges
 
 
+def references(count):
+    return [cycle * REFERENCE for cycle in range(count)]
+
+
+def judge(phases, ring_edges=None, count=None):
+    edges = ring_locked(phases) if ring_edges is None else ring_edges
+    return phase.judge(references(count or len(phases)), edges, 8, RING, SETTLE, SPREAD, ALTERNATION)
+
+
+# Counted ring edge
+
 def test_counted_edge_follows_the_count_past_half_a_period():
     print("phase: counted edge drifting from 0.3 to 0.8 ring periods late")
     wanted = [(0.3 + 0.05 * cycle) * RING for cycle in range(11)]
-    phases = phase.counted_phases([cycle * REFERENCE for cycle in range(11)], ring_locked(wanted), 8)
+    phases = phase.counted_phases(references(11), ring_locked(wanted), 8)
     assert phases == [pytest.approx(value, abs=1e-15) for value in wanted]
 
 
@@ -69,7 +54,7 @@ def test_first_counted_edge_is_the_nearest_on_either_side():
 def test_phases_stop_where_the_ring_edges_run_out():
     print("phase: ring edges for two reference periods of four")
     edges = ring_locked([0.0, 0.0])
-    assert len(phase.counted_phases([cycle * REFERENCE for cycle in range(4)], edges, 8)) == 2
+    assert len(phase.counted_phases(references(4), edges, 8)) == 2
 
 
 def test_stopped_or_garbled_ring_fails():
@@ -80,82 +65,86 @@ def test_stopped_or_garbled_ring_fails():
         phase.counted_phases([40e-9], [39e-9, 38e-9], 8)
 
 
-# Lost lock
+# Lock verdict
 
-def test_smooth_phase_holds():
-    print("phase: phase moving 40 ps every reference edge")
-    index, reason = phase.first_loss(smooth(30), RING)
-    assert index is None and reason == ""
-
-
-def test_slip_is_found_at_its_edge():
-    print("phase: phase jumps by a third of a ring period at edge 20")
-    phases = smooth(30)
-    for index in range(20, 30):
-        phases[index] -= RING / 3
-    index, reason = phase.first_loss(phases, RING)
-    assert index == 20
-    assert "moved" in reason
+def test_steady_phase_is_locked_with_its_phase():
+    print("phase: phase pulled in from 1 ns to a steady -256 ps")
+    phases = [1000 * PS, 400 * PS, 0.0, -200 * PS] + [-256 * PS] * 8
+    result = judge(phases)
+    assert result["locked"], result["reason"]
+    assert result["phase_ps"] == pytest.approx(-256, abs=0.01)
+    assert result["alternation_ps"] == pytest.approx(0, abs=0.01)
+    assert result["spread_ps"] == pytest.approx(0, abs=0.01)
 
 
-def test_quarter_period_moves_are_the_limit():
-    print("phase: moves just under and just over a quarter period, with no change between them")
-    assert phase.first_loss(smooth(3, move=0.24 * RING), RING)[0] is None
-    assert phase.first_loss(smooth(3, move=0.26 * RING), RING)[0] == 2
+def test_small_alternation_is_locked_and_measured():
+    print("phase: two-period alternation of 150 ps around -100 ps")
+    phases = [-25 * PS if index % 2 else -175 * PS for index in range(12)]
+    result = judge(phases)
+    assert result["locked"], result["reason"]
+    assert result["alternation_ps"] == pytest.approx(150, abs=0.01)
+    assert result["phase_ps"] == pytest.approx(-100, abs=0.01)
 
 
-def test_swinging_phase_is_found_where_it_swings_back():
-    print("phase: every other edge 0.1 ring periods late from edge 15")
-    phases = smooth(30)
-    for index in range(15, 30, 2):
-        phases[index] += 0.1 * RING
-    index, reason = phase.first_loss(phases, RING)
-    assert index == 16
-    assert "changed" in reason
+def test_large_alternation_is_not_locked():
+    print("phase: two-period alternation of 300 ps, over a twentieth of a ring period")
+    phases = [300 * PS if index % 2 else 0.0 for index in range(12)]
+    result = judge(phases)
+    assert not result["locked"]
+    assert "alternates by 300 ps" in result["reason"]
 
 
-def test_drift_beyond_half_a_period_is_lost():
-    print("phase: 0.2 ring periods a reference edge, from 0.1 periods early")
-    phases = smooth(10, start=-0.1 * RING, move=0.2 * RING)
-    index, reason = phase.first_loss(phases, RING)
-    assert index == 4
-    assert "drifted" in reason
-    phases = smooth(10, start=0.1 * RING, move=-0.2 * RING)
-    assert phase.first_loss(phases, RING)[0] == 4
+def test_four_period_pattern_is_not_locked():
+    print("phase: pattern repeating every fourth period, 1.04 ns peak to peak")
+    pattern = [0.0, 520 * PS, 1040 * PS, 520 * PS]
+    result = judge([pattern[index % 4] for index in range(12)])
+    assert not result["locked"]
+    assert "spread 1040 ps" in result["reason"]
 
 
-@pytest.mark.parametrize("slip, swing, first", [(12, 20, 12), (20, 12, 13)])
-def test_first_failure_wins_in_either_order(slip, swing, first):
-    print(f"phase: slip at edge {slip}, swing at edge {swing}")
-    phases = smooth(30, move=5 * PS)
-    for index in range(slip, 30):
-        phases[index] += 0.3 * RING
-    for index in range(swing, 30, 2):
-        phases[index] += 0.1 * RING
-    assert phase.first_loss(phases, RING)[0] == first
+def test_drifting_phase_is_not_locked():
+    print("phase: phase drifting 40 ps a reference period, a ring 0.1% fast")
+    result = judge([-40 * PS * index for index in range(12)])
+    assert not result["locked"]
+    assert "spread 240 ps" in result["reason"]
 
 
-def test_short_list_or_bad_period_fails():
-    print("phase: two phases, and a zero ring period")
-    with pytest.raises(PhaseError, match="at least 3"):
-        phase.first_loss(smooth(2), RING)
-    with pytest.raises(PhaseError, match="not positive"):
-        phase.first_loss(smooth(10), 0.0)
+@pytest.mark.parametrize("wide", [0, 1])
+def test_spread_is_the_worse_of_the_two_alternating_sets(wide):
+    print(f"phase: the {'odd' if wide else 'even'} periods spread by 120 ps, the others by 30 ps")
+    phases = []
+    for index in range(12):
+        swing = 120 * PS if index % 2 == wide else 30 * PS
+        phases.append(swing * (index // 2 % 2))
+    result = judge(phases)
+    assert result["spread_ps"] == pytest.approx(120, abs=0.01)
+    assert not result["locked"]
 
 
-# Reference source
+def test_slipping_ring_is_not_locked_by_its_edge_count():
+    print("phase: nine ring edges in reference period 7 and seven in period 8")
+    edges = ring_locked([0.0] * 12)
+    edges.remove(8 * REFERENCE + RING)
+    edges = sorted(edges + [7 * REFERENCE + RING / 2])
+    result = judge([0.0] * 12, ring_edges=edges)
+    assert not result["locked"]
+    assert result["reason"] == "9 ring edges in reference period 7"
 
-def test_reference_edges_follow_the_periods():
-    print("phase: PWL reference of a ramp, edges and breakpoints")
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "coderange"))
-    import lockrange
 
-    periods = phase.ramp_periods(REFERENCE, 3, 4, -0.05)
-    text, edges = lockrange.reference_pwl(1.2, periods)
-    assert len(edges) == len(periods) + 1
-    for period, earlier, later in zip(periods, edges, edges[1:]):
-        assert later - earlier == pytest.approx(period, abs=1e-15)
-    numbers = [float(value) for value in text.replace("pwl(", "").replace(")", "").replace("+", "").split()]
-    times = numbers[0::2]
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    assert set(numbers[1::2]) == {0.0, 1.2}
+def test_ring_that_stops_is_not_locked():
+    print("phase: ring edges for six reference periods of twelve")
+    result = judge([0.0] * 12, ring_edges=ring_locked([0.0] * 6))
+    assert not result["locked"]
+    assert "ran out" in result["reason"]
+
+
+def test_short_garbled_or_empty_input_fails():
+    print("phase: too few judged edges, reference out of order, no ring edges, zero ring period")
+    with pytest.raises(PhaseError, match="at least 4"):
+        judge([0.0] * 7)
+    with pytest.raises(PhaseError, match="reference edges out of order"):
+        phase.judge(list(reversed(references(12))), ring_locked([0.0] * 12), 8, RING, SETTLE, SPREAD, ALTERNATION)
+    with pytest.raises(PhaseError, match="did not run"):
+        phase.judge(references(12), [], 8, RING, SETTLE, SPREAD, ALTERNATION)
+    with pytest.raises(PhaseError, match="ring period"):
+        phase.judge(references(12), ring_locked([0.0] * 12), 8, 0.0, SETTLE, SPREAD, ALTERNATION)
