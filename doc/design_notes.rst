@@ -662,3 +662,187 @@ points that never lock, so those rows had no value there. The end time now
 comes from the ``lock`` column. The mended read-out gave, on the waveforms
 that run had saved, no lock in 80 cycles, codes 0, 0 and 115, ratios
 8.999998, 8.991565 and 7.997200, and a code span of 0 at all three.
+
+Lock range judged on a reduced core
+-----------------------------------
+
+The former ``lockrange`` bench ran a reduced core (no divider and no
+comparator, an output buffer standing in for the divider) on Gear at a
+50 ps step, took the code nearest 200 MHz on that core, and ramped the
+reference away on each side. At the fast corner it held code 122 and read
+4% or more above f0. The whole top does not behave like that core. At
+fast 1.32 V with the code held at 115, the code that the tracker settled on
+in the ``lock`` run there, the whole top runs free at 194.65 MHz on the
+trapezoidal rule at 25 ps (5137 ps a period over 400 ns). Run there with
+the present ``lockrange`` cases, the ring held +0.75% and +1.5%, but
+released in phase at 0% it drifted by 35 to 61 ps a reference period over
+its last nine periods (a verdict that the time step moves, section "Time
+step of the lock-range bench"), and from injection switched on at a spread
+phase it wandered at -0.75% (spread 202 ps) and fell into a three-period
+pattern at -1.5% (spread 945 ps). At code 121 (200.66 MHz) the ring
+released in phase also drifted at 0%. At typical 1.2 V (code 58,
+199.81 MHz) it drifted at 0%, locked at -0.75% and alternated by 605 ps at
+-1.5%.
+
+The bench now runs the whole top as the lock bench does, with the code
+held through the tracker's drivers at the highest code whose free-running
+frequency is at most 200 MHz, and f0 taken on the same top with the
+injection off. Each case is judged on its last six reference periods: eight
+``clk_out`` edges in every period, a counted phase that repeats every other
+period within a fiftieth of a ring period, and two alternating values
+within a twentieth. The ring is moved from a start in phase to each offset
+in turn (0, 0.75 and 1.5% on each side), and the injection is switched on
+at each offset after two periods off, with the phase moved by 0.2 to 0.8 of
+a ring period. A point costs about 50 CPU-minutes.
+
+The tracker settles the ring 1.8 to 2.7% slow (code 55 at typical 1.2 V
+and 115 at fast 1.32 V, against 58 and 120 at 200 MHz), because its taps
+sit late (review of the first circuit, C3). The bench holds the code that
+tracking aims at rather than running the tracker, which would add about
+30 CPU-minutes a point.
+
+Time step of the lock-range bench
+---------------------------------
+
+The lock-range cases run on the trapezoidal rule at a 25 ps maximum step.
+The ring released in phase and moved to +0.75% and +1.5% was run at fast
+1.32 V at 25 ps and at 10 ps, each with f0 found at its own step, on the
+present design (code 115) and with the pulse generator on the bias copy of
+the next section (code 119):
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit, step
+     - f0
+     - 0%
+     - +0.75%
+     - +1.5%
+   * - present, 25 ps
+     - 194.649 MHz
+     - drifting, -865 ps, spread 185 ps
+     - locked, -256 ps, alternation 0 ps
+     - locked, -76 ps, alternation 129 ps
+   * - present, 10 ps
+     - 194.411 MHz
+     - locked, -705 ps, spread 81 ps
+     - locked, -244 ps, alternation 0 ps
+     - locked, -82 ps, alternation 246 ps
+   * - bias copy, 25 ps
+     - 199.192 MHz
+     - locked, -1846 ps, alternation 19 ps
+     - locked, -676 ps, alternation 0 ps
+     - locked, -490 ps, alternation 67 ps
+   * - bias copy, 10 ps
+     - 198.692 MHz
+     - locked, -1829 ps, alternation 8 ps
+     - locked, -689 ps, alternation 0 ps
+     - locked, -501 ps, alternation 59 ps
+
+A case costs about 13 CPU-minutes at 25 ps and 32 at 10 ps. With the bias
+copy the verdicts agree and the phases differ by at most 17 ps. On the
+present design the ring at 0% drifts slowly inside the dead band of the
+one-sided switch, while the pulse generator kicks its bias at both
+reference edges, and that drift is not converged at 25 ps: it reads 185 ps
+of spread at 25 ps and 81 ps at 10 ps, either side of the 103 ps allowed.
+The alternation at +1.5% also doubles at 10 ps. A whole point at 10 ps
+would cost over two hours, so the bench stays at 25 ps, and its verdict at
+0% on the present design is marked as step-sensitive wherever it is
+quoted. The free-running runs at code 115 agreed within 0.1% at 25, 20 and
+10 ps and on Gear at 20 ps.
+
+Pulse generator kicks on the ring's bias
+----------------------------------------
+
+With the reference running and the injection gated off, the ring at fast
+1.32 V and code 115 runs 4780 ps periods after each reference edge and about
+5260 ps between them. The pulse generator's replica and width stages
+switch on both reference edges, and their starving devices hang on the
+ring's ``itune`` and ``vbp``, so each edge kicks the ring's bias (``itune``
+moved between 0.2375 and 0.2532 V in a run with the injection on). The
+kicks act as a second, phase-dependent injection at both reference edges.
+
+A bias copy for the pulse generator (an NMOS on ``itune`` into a PMOS
+diode, mirrored back into an NMOS diode) was tried. The free-running
+periods at the same point were then 5124 ps within 2 ps, and at fast
+1.32 V (code 119) the ring held 0%, +0.75% and +1.5% from both starts,
+and +0.75% and +1.5% from a start in phase at typical 1.2 V and slow
+0.9 V. But the copy also moved the pulse, and the tracker's taps are
+delay gates that do not follow it (C3). The ``lock`` bench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy current
+     - pulse delay and width, fast / typical
+     - ``lock``, typical 1.2 V
+     - ``lock``, fast 1.32 V
+   * - none (present design)
+     - 1.445 / 1.671 ns, 404 / 505 ps
+     - lock after 46.26 cycles, code 55
+     - no lock, code held at 115
+   * - 1.0 of ``itune``
+     - 1.135 / 1.341 ns, 277 / 396 ps
+     - no lock in 80 cycles, code 52 and 53 in turn, ring 3.1% slow
+     - no lock, code walking up one LSB a window
+   * - 0.925
+     - 1.317 / 1.489 ns, 314 / 433 ps
+     - lock after 46.26 cycles, code 54
+     - no lock, code walking up one LSB a window
+   * - 0.89
+     - not measured
+     - lock after 46.26 cycles, code 54 (slow 0.9 V: 54.27 cycles, code 12)
+     - no lock, code span 2 LSB over the last 16 cycles
+   * - 0.75
+     - 2.139 / 2.076 ns, 466 / 567 ps
+     - lock after 70.26 cycles, code 58
+     - no lock, code moving by one LSB
+
+Slow 0.9 V locked with the full copy (46.27 cycles, code 11). With any copy
+the code moves after cycle 64 at fast 1.32 V, where the present design
+keeps it, so ``code_after_lock`` would be lost there. The copy stays out of
+the design until the tracker's taps follow the pulse generator.
+
+Phase patterns below f0
+-----------------------
+
+Below f0 the switch holds ``p1`` low past its natural rise, by up to the
+pulse width, which is 404 ps at fast and 505 ps at typical, 1.0 to 1.3% of a
+reference period. So -1.5% cannot be held by the width alone, and the
+present design alternates by 605 ps at -1.5% at typical 1.2 V (code 58).
+With the full bias copy the pulse was 277 ps at fast and 396 ps at typical,
+and the fast corner (code 119) alternated by 223 ps at -0.75% and fell into
+a three-period pattern at -1.5% (spread 1137 ps). Four further attempts
+were run at fast 1.32 V and typical 1.2 V, each with the full bias copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+   * - width stages at a quarter of the ring's current (1.15 ns at fast)
+     - every offset above f0 held at fast; at typical -0.75% alternated by
+       249 ps and -1.5% by 875 ps in a clean two-period pattern
+   * - a PMOS of 4 um pulling ``n1`` to ``vdd`` for the pulse, with the
+       wider pulse
+     - every offset below f0 held with no alternation at typical and fast;
+       above f0 the ring lost one cycle in every reference period at
+       +0.75% and +1.5% (fast and slow) and +1.5% (typical)
+   * - the same with a PMOS of 1 um
+     - below f0 held at fast with no alternation; above, +0.75% held and
+       +1.5% lost a cycle in every reference period
+   * - an NMOS in series with each half stage's sink, the one of ``n1``
+       opened for the pulse
+     - the series devices changed the ring itself: code 128 ran at
+       1.04 GHz at fast 1.32 V, and code 0 at 205 MHz at slow 0.9 V
+
+With the NMOS alone, ``n1`` runs on while ``p1`` is held, so the two halves
+of the ring come apart by up to the pulse width, and the latches pull them
+back over the next periods. A PMOS on ``n1`` holds stage 1 in one state on
+both sides and cures that. But a pulse that starts just after ``p1`` has
+risen then cuts a runt from the ring's wave, which the starved stages
+swallow, and a ring above f0 settled into that place and lost a whole cycle
+at each reference edge. None of these is in the design, and both lock-range
+rows stay open. A complementary hold whose pulse cannot reach the start of
+the high phase (for example a pulse gated by ``p1`` itself), on a bias copy
+with tracking taps that follow the pulse, is the next step.

@@ -222,8 +222,9 @@ Review of the first circuit
      - The pulse generator's replica switches on ``itune`` and ``vbp`` at
        both reference edges and kicks the ring's bias by 10 mV.
      - high
-     - Open. Masters of the pulse generator's own cut the kick to 0.02 mV
-       in a study, but that replica did not follow the ring over supply.
+     - Open. A bias copy of the pulse generator's own removed the kicks,
+       but it moved the pulse against the tracker's delay-gate taps, and
+       the code then moved after lock at fast 1.32 V.
      - The bias disturbance printed by ``lock``, not built yet.
    * - C3
      - The tracking taps are delay gates that do not follow the ring, so
@@ -270,8 +271,8 @@ Review of the first circuit
    * - C9
      - Lock range below is 1.38% at typical.
      - medium
-     - Open. The second ring locked 4% below at typical with the present
-       pulse generator, and its own pulse width waits for the replica.
+     - Open. A wider pulse and a complementary hold each fixed one side
+       and broke the other (design notes).
      - ``lock_range_below``.
    * - C10
      - The planted start-up fault makes the latch sixteen times wider.
@@ -286,6 +287,12 @@ Review of the first circuit
      - Open in the present ring and pulse generator. The second ring and
        DAC have no finger above 10 um.
      - Every figure, taken again with the second ring.
+   * - C12
+     - The lock-range bench judged a reduced core, while the whole top did not
+       lock near f0 at the fast corner.
+     - high
+     - Bench on the whole top. The circuit fix is open (C2, C9).
+     - ``lockrange``, both rows, pending.
 
 Review of the shared-rail ring
 ------------------------------

@@ -26,7 +26,20 @@ Every figure below is from the schematic: the design's blocks are not
 drawn yet, so nothing comes from an extracted layout or from a model. Each
 comes from the whole clean-clone `.ci/run` of commit f33ebdd (see "CPU
 time"), the `lock` points with the tracker through d_cosim, and names its
-bench and point.
+bench and point, except the two lock-range rows, which come from single
+runs of the present `lockrange` bench at the typical and fast corners.
+
+The `lockrange` bench runs the whole top with the code held through the
+tracker's drivers at the highest code that runs free at or below 200 MHz.
+It moves a ring released in phase to 0, 0.75 and 1.5% on each side of f0,
+and switches the injection on at each offset from a spread phase. A case
+counts as locked when every one of its last six reference periods holds
+eight `clk_out` edges and the phase repeats every other period. Both
+lock-range rows are missed on this design after the attempts that the
+design notes record ("Pulse generator kicks on the ring's bias", "Phase
+patterns below f0"), and they stay open in `signoff/pending`. The bench's
+verdict at 0% at the fast corner moves with the time step (design notes,
+"Time step of the lock-range bench").
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
@@ -37,8 +50,8 @@ bench and point.
 | period_deviation | 300 ps | 1028.1 ps at typical 1.2 V, 433.6 to 640.3 ps where the ring locks, up to 4746.5 ps where it does not | `lock` | missed |
 | duty_low, duty_high | 45 to 55% | 47.6 to 52.7% at typical 1.2 V; 29.6 to 67.9% at typical 0.9 V; 42.4% low at fast 0.9 V; 57.8% high at fast 1.32 V | `lock` | missed |
 | power | 300 uW | 198.0 uW | `lock`, typical, 1.2 V | met |
-| lock_range_below | 1.5% | 1.37% typical, 4% or more slow, 1.37% fast | `lockrange` | missed |
-| lock_range_above | 1.5% | 4% or more typical and fast, 3.14% slow | `lockrange` | met |
+| lock_range_below | 1.5% | 0% at typical and fast: the ring drifts at 0% and falls into two- and three-period patterns below f0 | `lockrange`, whole top, single runs | missed |
+| lock_range_above | 1.5% | 0% at typical and fast: +0.75% and +1.5% hold, but a ring released in phase drifts at 0% | `lockrange`, whole top, single runs | missed |
 | range_below | 3% | -22.2% worst (fast 0.9 V); code 0 above 200 MHz in every sample at typical and fast 0.9 V | `coderange`, 20 samples | missed at 0.9 V |
 | range_above | 3% | 57.3% worst (slow 1.32 V) | `coderange`, 20 samples | met |
 | code_step | 0.6% | 0.38 to 0.92%, worst at fast 1.32 V | `coderange`, 20 samples | missed at 1.32 V and fast 0.9 V |
@@ -90,7 +103,7 @@ points took about 40 to 60 s each (120 points). One point of each bench, from si
 |---|---|---|
 | `lock` | 7 | 30.5 min (typical 1.2 V) to over 40 min |
 | `coderange` | 120 | 38.5 s (typical 1.2 V) |
-| `lockrange` | 3 | 528 s (typical) |
+| `lockrange` | 3 | about 50 min (whole top, two in-phase runs and one switched-on run) |
 | `dac` | 60 | 14.6 s |
 | `dac_settle` | 1 | 15 s |
 | `startup` | 1 | 71 s |
