@@ -153,8 +153,8 @@ wrdata {case}.txt v(clk_out)"""
 
 
 def find_code(vdd, code=None):
-    """Return the highest code whose free-running frequency is at most the target, as the
-    tracker settles, and that frequency."""
+    """Return the highest code whose free-running frequency is at most the target, where
+    tracking aims, and that frequency."""
     points = {}
 
     def measure(trial):
