@@ -26,8 +26,9 @@ Every figure below is from the schematic: the design's blocks are not
 drawn yet, so nothing comes from an extracted layout or from a model. Each
 comes from the whole clean-clone `.ci/run` of commit f33ebdd (see "CPU
 time"), the `lock` points with the tracker through d_cosim, and names its
-bench and point, except the two lock-range rows, which come from single
-runs of the present `lockrange` bench at the typical and fast corners.
+bench and point, except the two lock-range rows, which come from the
+clean-clone `.ci/run` of commit b77ef95 (the present `lockrange` bench on
+the same circuit).
 
 The `lockrange` bench runs the whole top with the code held through the
 tracker's drivers at the highest code that runs free at or below 200 MHz.
@@ -50,8 +51,8 @@ verdict at 0% at the fast corner moves with the time step (design notes,
 | period_deviation | 300 ps | 1028.1 ps at typical 1.2 V, 433.6 to 640.3 ps where the ring locks, up to 4746.5 ps where it does not | `lock` | missed |
 | duty_low, duty_high | 45 to 55% | 47.6 to 52.7% at typical 1.2 V; 29.6 to 67.9% at typical 0.9 V; 42.4% low at fast 0.9 V; 57.8% high at fast 1.32 V | `lock` | missed |
 | power | 300 uW | 198.0 uW | `lock`, typical, 1.2 V | met |
-| lock_range_below | 1.5% | 0% at typical and fast: the ring drifts at 0% and falls into two- and three-period patterns below f0 | `lockrange`, whole top, single runs | missed |
-| lock_range_above | 1.5% | 0% at typical and fast: +0.75% and +1.5% hold, but a ring released in phase drifts at 0% | `lockrange`, whole top, single runs | missed |
+| lock_range_below | 1.5% | 0% typical and fast, 0.75% slow: the ring drifts at 0% (typical, fast in phase), wanders at -0.75% (fast) and alternates by 323 to 605 ps at -1.5% | `lockrange`, whole top | missed |
+| lock_range_above | 1.5% | 0% typical and fast, 1.5% slow: a ring released in phase drifts at 0% (typical, fast), and at fast +1.5% switched on loses a ring cycle every reference period | `lockrange`, whole top | missed |
 | range_below | 3% | -22.2% worst (fast 0.9 V); code 0 above 200 MHz in every sample at typical and fast 0.9 V | `coderange`, 20 samples | missed at 0.9 V |
 | range_above | 3% | 57.3% worst (slow 1.32 V) | `coderange`, 20 samples | met |
 | code_step | 0.6% | 0.38 to 0.92%, worst at fast 1.32 V | `coderange`, 20 samples | missed at 1.32 V and fast 0.9 V |
@@ -87,17 +88,16 @@ notes, "Second ring in the whole circuit").
 
 ## CPU time
 
-The last whole `.ci/run` on a clean clone, made on commit f33ebdd (the
-first ring with the slip repair of the tracker), took 71.6 minutes on eight
-cores and 541 CPU-minutes of user time (358 MB peak for one process), and
-ended SIGNOFF OPEN with both planted faults caught. The budget is 180
-CPU-minutes for a whole `make test` and 15 CPU-minutes for one bench point,
-so it is about 360 CPU-minutes over. Its longest points were the seven
-`lock` points, each 46 to 61 minutes of wall time on one core, three to four
-times the 15 CPU-minutes allowed for one point (each point runs on one
-thread, so its wall time stands for its CPU time, which was not recorded
-apart; a run that never locks goes to 80 reference cycles), and `coderange`
-points took about 40 to 60 s each (120 points). One point of each bench, from single `signoff sim` runs on a shared machine:
+The last whole `.ci/run` on a clean clone, made on commit b77ef95 (the first
+ring with the whole-top lock-range bench), took 86.7 minutes on eight cores
+and 450 CPU-minutes of user time (359 MB peak for one process), and ended
+SIGNOFF OPEN with both planted faults caught. The budget is 180 CPU-minutes
+for a whole `make test` and 15 CPU-minutes for one bench point, so it is
+about 270 CPU-minutes over. Its longest points were the seven `lock` points
+and the three `lockrange` points, each about 45 to 60 minutes of wall time
+on one core, three to four times the 15 CPU-minutes allowed for one point
+(each point runs on one thread, so its wall time stands for its CPU time,
+which signoff does not record apart). One point of each bench, from single `signoff sim` runs on a shared machine:
 
 | bench | points in a whole run | CPU a point |
 |---|---|---|
