@@ -138,10 +138,9 @@ wrdata {case}.txt v(clk_out)"""
         edges = [rising[index] for index in indices]
         try:
             result = phase.judge(edges, ring_edges, RATIO, 1 / f0, SETTLE, SPREAD / f0, ALTERNATION / f0)
-            phases = phase.counted_phases(edges, ring_edges, RATIO)
         except phase.PhaseError as error:
             raise BenchError(f"{case} at {offset:+.2f} %: {error}") from None
-        table += [f"{offset:+.2f} {index} {value * 1e12:.1f}" for index, value in zip(indices, phases)]
+        table += [f"{offset:+.2f} {index} {value * 1e12:.1f}" for index, value in zip(indices, result["phases"])]
         state = "locked" if result["locked"] else f"not locked, {result['reason']}"
         say(BENCH, f"{case} at {offset:+.2f} %: {state}; phase {result['phase_ps']:.0f} ps, "
                    f"alternation {result['alternation_ps']:.0f} ps, spread {result['spread_ps']:.0f} ps")

@@ -39,15 +39,16 @@ def judge(reference_edges, ring_edges, ratio, ring_period, settle, spread_max, a
     edges, counted in a window centred on the locked phase, when the counted phase
     repeats every other period within spread_max, and when its two alternating
     values differ by at most alternation_max. Returns a dictionary with the
-    verdict, the reason for a miss, the mean phase, the alternation and the spread.
+    verdict, the reason for a miss, the counted phases, the mean phase, the
+    alternation and the spread.
     """
     if not ring_period > 0 or not math.isfinite(ring_period):
         raise PhaseError(f"ring period {ring_period!r} is not a positive finite number")
     if any(later <= earlier for earlier, later in zip(reference_edges, reference_edges[1:])):
         raise PhaseError("reference edges out of order")
     phases = counted_phases(reference_edges, ring_edges, ratio)
-    result = {"locked": False, "reason": "", "phase_ps": math.nan, "alternation_ps": math.nan,
-              "spread_ps": math.nan}
+    result = {"locked": False, "reason": "", "phases": phases, "phase_ps": math.nan,
+              "alternation_ps": math.nan, "spread_ps": math.nan}
     if len(phases) < len(reference_edges):
         result["reason"] = f"the ring edges ran out after reference edge {len(phases) - 1}"
         return result

@@ -75,6 +75,7 @@ def test_steady_phase_is_locked_with_its_phase():
     assert result["phase_ps"] == pytest.approx(-256, abs=0.01)
     assert result["alternation_ps"] == pytest.approx(0, abs=0.01)
     assert result["spread_ps"] == pytest.approx(0, abs=0.01)
+    assert result["phases"] == [pytest.approx(value, abs=1e-15) for value in phases]
 
 
 def test_small_alternation_is_locked_and_measured():
