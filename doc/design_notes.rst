@@ -846,3 +846,13 @@ at each reference edge. None of these is in the design, and both lock-range
 rows stay open. A complementary hold whose pulse cannot reach the start of
 the high phase (for example a pulse gated by ``p1`` itself), on a bias copy
 with tracking taps that follow the pulse, is the next step.
+
+Time step of the supply-ramp run
+--------------------------------
+
+The supply-ramp run behind the reset time in the README ("Pins and reset")
+used Gear at ``reltol=1e-5`` and a 1 ns maximum step. The same deck with
+the reference held low, at typical 1.2 V, put the DAC's output current
+within 1 LSB of its operating point 4.055 us after the ramp at a 1 ns step
+and 4.056 us at 0.2 ns. The step test was not repeated with the reference
+running.

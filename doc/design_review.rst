@@ -293,6 +293,12 @@ Review of the first circuit
      - high
      - Bench on the whole top. The circuit fix is open (C2, C9).
      - ``lockrange``, both rows, pending.
+   * - C13
+     - Reset released before the DAC settles from power-up leaves the ring
+       stopped; every trial reads slow and the code runs to the top.
+     - high
+     - The README holds ``rst_n`` low for 5 us.
+     - A supply-ramp run, three corners, outside CI.
 
 Review of the shared-rail ring
 ------------------------------

@@ -20,6 +20,38 @@ free-running frequency on target in the background with a dead band.
       freq_tracker --- tap_sel --^   early --> freq_tracker
 ```
 
+## Pins and reset
+
+| pin | direction | use |
+|---|---|---|
+| `vdd`, `vss` | supply | 0.9 to 1.32 V |
+| `ref_in` | in | 25 MHz reference |
+| `iref` | in | 10 uA sunk into the IP |
+| `rst_n` | in | the tracker's reset, active low |
+| `freeze` | in | holds the tracker's code, for the lock-range test |
+| `clk_out` | out | 200 MHz clock |
+| `word_clk` | out | 25 MHz word clock |
+| `lock` | out | raised by the tracker after two windows that keep the code |
+
+The analog top `birch_lock` (`cells/birch_lock.spice`) and the tracker
+`freq_tracker` (`rtl/freq_tracker.sv`) meet at `code[7:0]`, `inj_en`, `hold`
+and `tap_sel[1:0]`, from the tracker, and at `ref_clk` and `early`, to it.
+While `rst_n` is low the tracker sets the code to 128, keeps the injection
+off and holds `hold` high, which stops the ring.
+
+Hold `rst_n` low for at least 5 us after `vdd` and `iref` are present,
+because the DAC bias settles in that time. If it is released sooner, the
+search misjudges every trial and the tracker does not lock. After a 20 ns
+ramp of `vdd` and `iref`, the DAC's output current at code 128, with the
+ring and the pulse generator as its load, comes within 1 LSB of its
+operating point 4.04 us after the ramp at typical 1.2 V, 4.06 us at slow
+0.9 V and -20 C, and 4.00 us at fast 1.32 V and 85 C. The current is
+averaged over each reference period, because the pulse generator kicks it
+at every reference edge (design review, C2). These three figures are from
+the schematic, in one supply-ramp run of the whole top at each corner
+outside CI, with the reference running and the tracker's outputs held at
+their reset levels; the deck of that run is not kept in the repository.
+
 ## Results
 
 Every figure below is from the schematic: the design's blocks are not
@@ -57,7 +89,7 @@ verdict at 0% at the fast corner moves with the time step (design notes,
 | range_above | 3% | 57.3% worst (slow 1.32 V) | `coderange`, 20 samples | met |
 | code_step | 0.6% | 0.38 to 0.92%, worst at fast 1.32 V | `coderange`, 20 samples | missed at 1.32 V and fast 0.9 V |
 | dac_monotonic | 0 LSB | 0.555 LSB worst over 20 samples a corner | `dac`, 20 samples | met |
-| startup | 200 ns | 8.85 ns | `startup`, slow | met |
+| startup | 200 ns | 8.85 ns, timed from the release of `hold`, with the DAC bias settled | `startup`, slow | met |
 | controller_reset | 0 | 0 unknown outputs | `controller` | met |
 | controller_bench | 0 | 0 failures, around a behavioural stand-in of the ring | `controller` | met |
 | jitter (stretch) | 10 ps | 6.3 ps typical, 1.0 ps slow, 11.5 ps fast, an estimate from `.noise` | `jitter` | printed |
