@@ -40,8 +40,10 @@ While `rst_n` is low the tracker sets the code to 128, keeps the injection
 off and holds `hold` high, which stops the ring.
 
 Hold `rst_n` low for at least 5 us after `vdd` and `iref` are present,
-because the DAC bias settles in that time. If it is released sooner, the
-search misjudges every trial and the tracker does not lock. After a 20 ns
+because the DAC bias settles in that time. Released sooner, the search
+runs on a bias that is still rising, and released soon after power-up the
+ring does not run when `hold` falls, every trial reads slow and the tracker
+does not lock. After a 20 ns
 ramp of `vdd` and `iref`, the DAC's output current at code 128, with the
 ring and the pulse generator as its load, comes within 1 LSB of its
 operating point 4.04 us after the ramp at typical 1.2 V, 4.06 us at slow
